@@ -1,0 +1,44 @@
+CARGO ?= cargo
+SIGNOFF ?= signoff
+IXBANK := target/release/ixbank
+CONFIG := signoff/ixbank.toml
+CELLS := ix_lat_x1
+VIEWS := build/views
+
+# Each stage prints its wall time, so that the CI log shows where the budget goes.
+define stage
+	@start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
+	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all generator views commit-views rules-table unit-tests extract signoff test clean
+
+all: views
+
+generator:
+	$(call stage,cargo build,$(CARGO) build --release --locked)
+
+# GDS into build/gds, every other view into build/views for the rebuilt check
+views: generator
+	$(call stage,generate,$(IXBANK) all --to $(VIEWS) && $(IXBANK) rules --to $(VIEWS))
+
+# Refreshes the committed views after a change to the generator
+commit-views: generator
+	$(IXBANK) all
+	$(IXBANK) rules
+
+unit-tests:
+	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
+	$(call stage,bench tests,cd benches/write_skew && python3 -m unittest -q test_run)
+
+extract: views
+	$(call stage,extract,$(SIGNOFF) extract $(CONFIG) $(CELLS))
+
+signoff: extract
+	@echo "== pending items (signoff/pending)"; cat signoff/pending
+	$(call stage,signoff run,$(SIGNOFF) run $(CONFIG))
+
+test: unit-tests signoff
+
+clean:
+	rm -rf build

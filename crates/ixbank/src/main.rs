@@ -1,0 +1,223 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use cells::{Template, CELLS, SITE_NAME};
+use geom::{write_gds, LayerMap};
+use rules::Rules;
+use views::{cell_lef, site_lef, Direction, PinSpec, PinUse, SiteSpec};
+
+const USAGE: &str = "\
+usage: ixbank COMMAND [--to DIR]
+  rules          write rules/sg13g2.toml from the kit ($PDK_ROOT)
+  cdl CELL       write cdl/CELL.cdl from specs/CELL.toml
+  gds CELL       write build/gds/CELL.gds and print the cell's area
+  lef CELL       write lef/CELL.lef from the drawn cell
+  site           write lef/ixbank_site.lef
+  all            every view of every cell, and the site
+--to DIR puts the committed views (rules, cdl, lef) under DIR instead of the project root.";
+
+struct Options {
+    command: String,
+    cell: Option<String>,
+    to: PathBuf,
+}
+
+fn parse(args: &[String]) -> Result<Options, String> {
+    let mut positional = Vec::new();
+    let mut to = PathBuf::from(".");
+    let mut index = 0;
+    while index < args.len() {
+        if args[index] == "--to" {
+            index += 1;
+            to = PathBuf::from(args.get(index).ok_or("--to needs a folder")?);
+        } else if args[index].starts_with('-') {
+            return Err(format!("unknown option {}", args[index]));
+        } else {
+            positional.push(args[index].clone());
+        }
+        index += 1;
+    }
+    let command = positional.first().cloned().ok_or("no command given")?;
+    let needs_cell = matches!(command.as_str(), "cdl" | "gds" | "lef");
+    let cell = positional.get(1).cloned();
+    if needs_cell && cell.is_none() {
+        return Err(format!("{command} needs a cell name"));
+    }
+    if positional.len() > if needs_cell { 2 } else { 1 } {
+        return Err(format!("too many arguments for {command}"));
+    }
+    Ok(Options { command, cell, to })
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(dir) = path.parent() {
+        fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    }
+    fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+fn load_rules() -> Result<Rules, String> {
+    Rules::load(Path::new(rules::TABLE_PATH)).map_err(|e| e.to_string())
+}
+
+fn netlist(cell: &str) -> Result<topology::Netlist, String> {
+    let spec_path = PathBuf::from(format!("specs/{cell}.toml"));
+    let spec = topology::read_spec(&spec_path).map_err(|e| e.to_string())?;
+    if spec.cell != cell {
+        return Err(format!(
+            "{}: cell is {}, not {cell}",
+            spec_path.display(),
+            spec.cell
+        ));
+    }
+    topology::netlist(&spec).map_err(|e| e.to_string())
+}
+
+fn pins(netlist: &topology::Netlist) -> Result<Vec<PinSpec>, String> {
+    netlist
+        .ports
+        .iter()
+        .map(|port| {
+            let direction = netlist
+                .direction(port)
+                .ok_or_else(|| format!("{}: port {port} has no direction", netlist.name))?;
+            let (direction, use_) = match direction {
+                topology::Direction::Input => (Direction::Input, PinUse::Signal),
+                topology::Direction::Output => (Direction::Output, PinUse::Signal),
+                topology::Direction::Tristate => (Direction::OutputTristate, PinUse::Signal),
+                topology::Direction::Supply if port == topology::netlist::POWER => {
+                    (Direction::Inout, PinUse::Power)
+                }
+                topology::Direction::Supply if port == topology::netlist::GROUND => {
+                    (Direction::Inout, PinUse::Ground)
+                }
+                topology::Direction::Supply => {
+                    return Err(format!(
+                        "{}: supply {port} is neither VDD nor VSS",
+                        netlist.name
+                    ))
+                }
+            };
+            Ok(PinSpec {
+                name: port.clone(),
+                direction,
+                use_,
+            })
+        })
+        .collect()
+}
+
+fn cdl(cell: &str, to: &Path) -> Result<(), String> {
+    let netlist = netlist(cell)?;
+    write(
+        &to.join(format!("cdl/{cell}.cdl")),
+        &topology::write_cdl(&netlist),
+    )
+}
+
+fn draw(cell: &str) -> Result<(geom::Cell, topology::Netlist, Rules), String> {
+    let rules = load_rules()?;
+    let netlist = netlist(cell)?;
+    let drawn = cells::draw(&netlist, &rules).map_err(|e| e.to_string())?;
+    Ok((drawn, netlist, rules))
+}
+
+fn gds(cell: &str) -> Result<(), String> {
+    let (drawn, _, rules) = draw(cell)?;
+    let map = LayerMap::from_rules(&rules).map_err(|e| e.to_string())?;
+    let path = PathBuf::from(format!("build/gds/{cell}.gds"));
+    write_gds(&drawn, &map, &path).map_err(|e| e.to_string())?;
+    println!("wrote {}", path.display());
+    let (width, height) = (drawn.width as f64 / 1000.0, drawn.height as f64 / 1000.0);
+    println!(
+        "{cell} area: {width:.2} x {height:.2} um = {:.4} um2",
+        width * height
+    );
+    Ok(())
+}
+
+fn lef(cell: &str, to: &Path) -> Result<(), String> {
+    let (drawn, netlist, rules) = draw(cell)?;
+    let template = Template::from_rules(&rules).map_err(|e| e.to_string())?;
+    let site = SiteSpec::new(SITE_NAME, template.site_width, template.height());
+    let text = cell_lef(
+        &drawn,
+        &pins(&netlist)?,
+        &site,
+        &format!("ixbank lef {cell}"),
+    )
+    .map_err(|e| e.to_string())?;
+    write(&to.join(format!("lef/{cell}.lef")), &text)
+}
+
+fn site(to: &Path) -> Result<(), String> {
+    let rules = load_rules()?;
+    let template = Template::from_rules(&rules).map_err(|e| e.to_string())?;
+    let text = site_lef(
+        SITE_NAME,
+        template.site_width,
+        template.height(),
+        "ixbank site",
+    )
+    .map_err(|e| e.to_string())?;
+    write(&to.join("lef/ixbank_site.lef"), &text)
+}
+
+fn rules_table(to: &Path) -> Result<(), String> {
+    let root = rules::kit_root().map_err(|e| e.to_string())?;
+    let table = Rules::from_kit(&root).map_err(|e| e.to_string())?;
+    write(&to.join(rules::TABLE_PATH), &table.to_toml())
+}
+
+fn known(cell: &str) -> Result<(), String> {
+    if CELLS.contains(&cell) {
+        Ok(())
+    } else {
+        Err(format!(
+            "{cell} is not a cell that ixbank draws (cells: {})",
+            CELLS.join(", ")
+        ))
+    }
+}
+
+fn run(options: &Options) -> Result<(), String> {
+    let to = options.to.as_path();
+    let cell = options.cell.as_deref().unwrap_or("");
+    match options.command.as_str() {
+        "rules" => rules_table(to),
+        "cdl" => known(cell).and_then(|_| cdl(cell, to)),
+        "gds" => known(cell).and_then(|_| gds(cell)),
+        "lef" => known(cell).and_then(|_| lef(cell, to)),
+        "site" => site(to),
+        "all" => {
+            for cell in CELLS {
+                cdl(cell, to)?;
+                gds(cell)?;
+                lef(cell, to)?;
+            }
+            site(to)
+        }
+        other => Err(format!("unknown command {other}")),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let options = match parse(&args) {
+        Ok(options) => options,
+        Err(message) => {
+            eprintln!("ixbank: {message}\n{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    match run(&options) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("ixbank: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,18 @@
+pub mod cdl;
+pub mod latch;
+pub mod netlist;
+pub mod spec;
+
+pub use cdl::write_cdl;
+pub use netlist::{Device, Direction, Netlist, Polarity, TopologyError};
+pub use spec::{parse_spec, read_spec, Devices, Kind, KindLimits, Spec, SpecError, KINDS};
+
+pub fn netlist(spec: &Spec) -> Result<Netlist, TopologyError> {
+    match spec.kind {
+        Kind::Latch => latch::netlist(spec),
+        other => Err(TopologyError(format!(
+            "{}: kind {other} has no topology yet",
+            spec.file
+        ))),
+    }
+}

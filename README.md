@@ -1,0 +1,41 @@
+# ixbank
+
+ixbank generates double-height storage cells for IHP SG13G2: latch bits, register-file bits, ROM and CAM slices, one-hot read multiplexers and word-line drivers. A register file that synthesis would build as flip-flops and multiplexers can be built from these cells by the same synthesis and place-and-route flow. Every cell is made by one Rust program from a TOML spec in `specs/` and is drawn on a 7.56 um template of two kit rows, so it abuts the kit's `sg13g2_stdcell` cells.
+
+## Set-up and build
+
+On a fresh machine two commands do everything:
+
+```
+make          # builds every cell and view
+make test     # unit tests, the build, extraction and the whole sign-off run
+```
+
+`make` writes the GDS to `build/gds/` and the other views to `build/views/`. The committed views (`rules/`, `cdl/`, `lef/`) are refreshed with `make commit-views` after a change to the generator, and the sign-off run holds them equal to a fresh build.
+
+The build needs Rust (cargo), `$PDK_ROOT` with the `ihp-sg13g2` kit, and the sign-off command `signoff` with the tools it drives (KLayout, Magic, Netgen, ngspice). `.ci/run` checks for each of these, installs the system packages it is missing, and calls `make test`.
+
+## Sign-off
+
+`signoff run signoff/ixbank.toml` judges the library with the kit's own DRC and LVS, extraction, LEF, abutment and model checks. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts of the library are not built, the verdict is SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, one row each with its reason. Rows whose key starts with `ixbank-plan:` are cells, faults and studies that are not built yet.
+
+## Cells
+
+| cell | function | width (sites) | area (um²) | area goal (um²) |
+|---|---|---|---|---|
+| ix_lat_x1 | latch bit, transparent while WE is high, three-state read onto Z while RE is high | 9 | 32.66 | 48.99 |
+
+The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. The goal is the area of sg13g2_dlhq_1 and sg13g2_ebufn_2 in the kit's typical Liberty.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `crates/` | rules, geom, topology, cells, views and the `ixbank` command |
+| `specs/` | one spec per cell |
+| `rules/sg13g2.toml` | rules table, written by `ixbank rules` from the kit |
+| `cdl/`, `lef/` | committed views, written by `ixbank` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `benches/` | ngspice studies |
+| `doc/` | design notes and the design review table |
+| `tests/` | our own cases, fixtures from elsewhere, and planted faults |
