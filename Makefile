@@ -4,6 +4,7 @@ IXBANK := target/release/ixbank
 CONFIG := signoff/ixbank.toml
 CELLS := ix_lat_x1
 VIEWS := build/views
+BENCHES := write_skew stack_order
 
 # Each stage prints its wall time, so that the CI log shows where the budget goes.
 define stage
@@ -29,7 +30,7 @@ commit-views: generator
 
 unit-tests:
 	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
-	$(call stage,bench tests,cd benches/write_skew && python3 -m unittest -q test_run)
+	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done)
 
 extract: views
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG) $(CELLS))

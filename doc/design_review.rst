@@ -94,7 +94,9 @@ The second round's cases were found by reading the plan. We ran the shortest sim
      - Held. The latch core in ngspice at ss with ideal 18.6 ps edges (``python3 benches/write_skew/run.py``, doc/write_skew.md): rising-D setup to the WWL fall is 60.8 ps with the edges together and 90.2 ps with WWL_N leading by one inverter delay (31.9 ps). A 1 that arrives during the overlap is never written, even with the overlap held for 1 ns. Falling D moves by 1.0 ps. ix_lat_x1 makes WE_N locally, so WE_N lags, and its setup against WE agrees with the array bench at that order within 1.1 ps.
      - Not built yet. ix_rf1r1w_x1 and charz must measure setup and hold against both WWL and WWL_N, with either edge leading by up to the word-line driver's measured skew, put both constraints in the Liberty file, and check the pair's skew in the routed block. The plan's note that the WL_N lead only shortens the write overlap does not hold, since the lead adds about one stage to every rising write's setup. Pending as ``ixbank-plan:C1``.
    * - C2
-     - CASE_TWO
+     - In ix_lat_x1 and the array bits the bottom input of the read stack is the stored node, which a bench reaches only through D or WBL. That delay contains the write gate and the inverter, so D to Z is slower than RE to Z whichever way the stack is built, and a wrong stack order passes.
+     - Held. The extracted ix_lat_x1 at tt with 18.6 ps edges and 1 fF (``python3 benches/stack_order/run.py``, doc/stack_order.md), on the built netlist and on a copy with both stacks swapped: D to Z is 51 to 84 ps slower than RE to Z on both. The suggested fix, driving the cut data gates of both stacks at once, still passes the swapped copy by 0.5 ps. Measuring each stack alone, with the other held off and both selects driven directly, tells the copies apart: the bottom input is slower by 2.5 and 3.1 ps as built and faster by 2.5 and 2.2 ps swapped.
+     - Not built yet. The stack-order bench must cut the stored node from the read stacks' gates in its copy of the extracted netlist and measure each stack alone, with the other stack held off, Z held at its starting rail until shortly before the edge, and the select and its complement driven directly. Pending as ``ixbank-plan:C2``.
    * - C3
      - The rf16x8 study times the baseline on the kit's tables and the ix variant on our own ngspice runs, which differ by up to 60% on some arcs, so the slack comparison can report a miss as met.
      - Held by reading. No simulation serves here before the flow exists.

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from ngspice_run import BenchError, models, simulate  # noqa: E402
 
 # CORNERS
 CORNERS = {
@@ -37,10 +38,6 @@ OVERLAP_HELD = 1e-9  # WWL_N held high this long before WWL falls
 REPLAY_TOLERANCE = 0.01e-12
 
 MAX_PROCESSES = 2
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -103,14 +100,11 @@ def levels(edge, vdd):
 
 def header(corner, cell):
     section, vdd, temperature = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not models.is_file():
-        raise BenchError(f"model library not found: {models}")
     ports = "d we z vdd vss" if cell == "lat" else "d we we_n z vdd vss"
     body = DEVICES + (LOCAL_INVERTER if cell == "lat" else "")
     return f"""\
 write skew {cell} {corner}, written by benches/write_skew/run.py
-.lib {models} {section}
+.lib {models()} {section}
 .temp {temperature}
 
 .subckt bit {ports}
@@ -322,30 +316,8 @@ def parse_log(text, deck, searches, with_inverter=False):
 
 
 # RUNNING
-def spiceinit():
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = []
-    for name in ("psp103.osdi", "psp103_nqs.osdi"):
-        if not (osdi / name).is_file():
-            raise BenchError(f"OSDI model not found: {osdi / name}")
-        lines.append(f"osdi '{osdi / name}'")
-    return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, text):
-    place = folder / deck
-    place.mkdir(parents=True, exist_ok=True)
-    (place / ".spiceinit").write_text(spiceinit())
-    (place / "deck.cir").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=place,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise BenchError(f"{deck}: ngspice did not start: {error}") from error
-    (place / "ngspice.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {done.returncode}")
-    return done.stdout
 
 
 def run_all(jobs, folder):

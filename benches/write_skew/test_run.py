@@ -1,4 +1,3 @@
-import os
 import unittest
 
 import run
@@ -196,20 +195,6 @@ class DeckTest(unittest.TestCase):
     def test_unknown_edge_fails(self):
         with self.assertRaises(run.BenchError):
             run.levels("both", 1.2)
-
-    def test_missing_kit_fails(self):
-        saved = os.environ.get("PDK_ROOT")
-        os.environ["PDK_ROOT"] = "/nonexistent"
-        try:
-            with self.assertRaises(run.BenchError):
-                run.header("ss", "lat")
-            with self.assertRaises(run.BenchError):
-                run.spiceinit()
-        finally:
-            if saved is None:
-                del os.environ["PDK_ROOT"]
-            else:
-                os.environ["PDK_ROOT"] = saved
 
 
 if __name__ == "__main__":

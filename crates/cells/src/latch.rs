@@ -1,5 +1,5 @@
 use geom::{contact_column, poly_contact, via1, Cell, GeomError, LayerKind, Rect, RuleSet};
-use topology::Netlist;
+use topology::{Device, Netlist};
 
 use crate::template::Template;
 
@@ -198,20 +198,24 @@ impl Draw<'_> {
     }
 }
 
+fn placed_device<'a>(netlist: &'a Netlist, placement: &Placement) -> Result<&'a Device, GeomError> {
+    netlist
+        .devices
+        .iter()
+        .find(|d| d.name == placement.device)
+        .ok_or_else(|| {
+            GeomError(format!(
+                "ix_lat_x1: device {} is not in the netlist",
+                placement.device
+            ))
+        })
+}
+
 /// Checks that the netlist holds exactly the devices that are drawn, and that each
 /// fits its band in one finger.
 fn check_devices(netlist: &Netlist, rules: &RuleSet) -> Result<(), GeomError> {
     for placement in &PLACEMENTS {
-        let device = netlist
-            .devices
-            .iter()
-            .find(|d| d.name == placement.device)
-            .ok_or_else(|| {
-                GeomError(format!(
-                    "ix_lat_x1: device {} is not in the netlist",
-                    placement.device
-                ))
-            })?;
+        let device = placed_device(netlist, placement)?;
         let band = placement.band.1 - placement.band.0;
         let width = (device.width_um * 1000.0).round() as i64;
         let length = (device.length_um * 1000.0).round() as i64;
@@ -242,16 +246,7 @@ fn check_devices(netlist: &Netlist, rules: &RuleSet) -> Result<(), GeomError> {
 /// Checks that each device's gate is drawn across its band on the net that the netlist gives.
 fn check_gates(cell: &Cell, netlist: &Netlist) -> Result<(), GeomError> {
     for placement in &PLACEMENTS {
-        let device = netlist
-            .devices
-            .iter()
-            .find(|d| d.name == placement.device)
-            .ok_or_else(|| {
-                GeomError(format!(
-                    "ix_lat_x1: device {} is not in the netlist",
-                    placement.device
-                ))
-            })?;
+        let device = placed_device(netlist, placement)?;
         let crossing = cell.on(LayerKind::GatPoly).find(|shape| {
             (shape.rect.x0 + shape.rect.x1) / 2 == placement.gate_x
                 && shape.rect.y0 < placement.band.0
