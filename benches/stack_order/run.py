@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from ngspice_run import BenchError, models, simulate  # noqa: E402
+
 ROOT = HERE.parent.parent
 NETLIST = ROOT / "build/extracted/ix_lat_x1.spice"
 CELL = "ix_lat_x1"
@@ -288,8 +289,6 @@ def subckt(cell):
 
 
 # DECK
-
-
 def deck(bench, copy, cell):
     half = VDD / 2
     check_bench(bench)
@@ -376,10 +375,6 @@ def parse_log(text, deck_name, bench):
 
 
 # RUNNING
-
-
-
-
 def study(folder, netlist):
     cell = read_cell(netlist)
     print("read stacks: " + ", ".join(f"{role} {name}" for role, name in read_stacks(cell).items()))

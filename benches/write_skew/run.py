@@ -316,10 +316,6 @@ def parse_log(text, deck, searches, with_inverter=False):
 
 
 # RUNNING
-
-
-
-
 def run_all(jobs, folder):
     with ThreadPoolExecutor(MAX_PROCESSES) as pool:
         futures = [(deck, pool.submit(simulate, folder, deck, text)) for deck, text, _, _ in jobs]
