@@ -4,7 +4,7 @@ IXBANK := target/release/ixbank
 CONFIG := signoff/ixbank.toml
 CELLS := ix_lat_x1
 VIEWS := build/views
-BENCHES := write_skew stack_order
+BENCHES := write_skew stack_order pin_access
 
 # Each stage prints its wall time, so that the CI log shows where the budget goes.
 define stage
@@ -12,7 +12,7 @@ define stage
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all generator views commit-views rules-table unit-tests extract signoff test clean
+.PHONY: all generator views commit-views rules-table unit-tests pin-access extract signoff test clean
 
 all: views
 
@@ -32,6 +32,10 @@ unit-tests:
 	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
 	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done)
 
+# Every signal pin reached by the platform's router at each Metal2 track phase and flip
+pin-access: views
+	$(call stage,pin access,python3 benches/pin_access/run.py --site $(VIEWS)/lef/ixbank_site.lef $(CELLS:%=$(VIEWS)/lef/%.lef))
+
 extract: views
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG) $(CELLS))
 
@@ -39,7 +43,7 @@ signoff: extract
 	@echo "== pending items (signoff/pending)"; cat signoff/pending
 	$(call stage,signoff run,$(SIGNOFF) run $(CONFIG))
 
-test: unit-tests signoff
+test: unit-tests pin-access signoff
 
 clean:
 	rm -rf build

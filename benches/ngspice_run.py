@@ -7,10 +7,23 @@ class BenchError(Exception):
     pass
 
 
+KIT = "ihp-sg13g2"
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BenchError(f"PDK_ROOT is not set, so the {KIT} kit cannot be found")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise BenchError(f"PDK_ROOT is {root}, which holds no {KIT} folder")
+    return path
+
+
 def kit_file(relative):
-    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / relative
+    path = kit() / relative
     if not path.is_file():
-        raise BenchError(f"kit file not found: {path}")
+        raise BenchError(f"kit file not found under PDK_ROOT: {path}")
     return path
 
 
@@ -30,6 +43,13 @@ def spiceinit():
             raise BenchError(f"OSDI model not found: {error}") from error
         lines.append(f"osdi '{path}'")
     return "\n".join(lines) + "\n"
+
+
+# Benches call this before anything else, so a wrong PDK_ROOT stops the run
+# before a netlist is read or a run folder is made.
+def check_kit():
+    models()
+    spiceinit()
 
 
 def simulate(folder, deck, text):

@@ -19,22 +19,55 @@ class KitTest(unittest.TestCase):
 
     def test_missing_kit_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "nokit").mkdir()
             os.environ["PDK_ROOT"] = folder
-            with self.assertRaisesRegex(ngspice_run.BenchError, "model library not found"):
+            with self.assertRaisesRegex(ngspice_run.BenchError, "model library not found: PDK_ROOT .* no ihp-sg13g2"):
                 ngspice_run.models()
-            with self.assertRaisesRegex(ngspice_run.BenchError, "OSDI model not found"):
+            with self.assertRaisesRegex(ngspice_run.BenchError, "OSDI model not found: PDK_ROOT .* no ihp-sg13g2"):
                 ngspice_run.spiceinit()
+            with self.assertRaisesRegex(ngspice_run.BenchError, "PDK_ROOT"):
+                ngspice_run.check_kit()
 
     def test_unset_kit_fails(self):
-        os.environ.pop("PDK_ROOT", None)
-        with self.assertRaises(ngspice_run.BenchError):
-            ngspice_run.models()
+        for value in (None, ""):
+            with self.subTest(value):
+                if value is None:
+                    os.environ.pop("PDK_ROOT", None)
+                else:
+                    os.environ["PDK_ROOT"] = value
+                with self.assertRaisesRegex(ngspice_run.BenchError, "PDK_ROOT is not set"):
+                    ngspice_run.models()
+                with self.assertRaisesRegex(ngspice_run.BenchError, "PDK_ROOT is not set"):
+                    ngspice_run.check_kit()
+
+    def test_unset_kit_ignores_working_folder(self):
+        # an unset PDK_ROOT once resolved the kit against the working folder
+        saved = os.getcwd()
+        with tempfile.TemporaryDirectory() as folder:
+            library = Path(folder) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+            library.parent.mkdir(parents=True)
+            library.write_text("* empty\n")
+            os.environ.pop("PDK_ROOT", None)
+            os.chdir(folder)
+            try:
+                with self.assertRaisesRegex(ngspice_run.BenchError, "PDK_ROOT is not set"):
+                    ngspice_run.models()
+            finally:
+                os.chdir(saved)
+
+    def test_kit_without_models_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "ihp-sg13g2").mkdir()
+            os.environ["PDK_ROOT"] = folder
+            with self.assertRaisesRegex(ngspice_run.BenchError, "kit file not found under PDK_ROOT: .*cornerMOSlv.lib"):
+                ngspice_run.models()
 
     def test_kit_files_are_found(self):
         if self.saved is None:
             self.fail("PDK_ROOT must name the kit folder")
         self.assertTrue(ngspice_run.models().is_file())
         self.assertEqual(ngspice_run.spiceinit().count("osdi '"), 2)
+        ngspice_run.check_kit()
 
 
 class SimulateTest(unittest.TestCase):

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of the library was read in two rounds. The first round gave findings DR1 to DR12, each shown by a failing case, and the plan was changed for each. The second round gave four cases, found by reading the plan and not simulated, which are numbered C1 to C4 here. This table says, for each, what was done in the project and which test or run covers it. A row whose part is not built yet names the part that will carry its test, and stands in signoff/pending under an ``ixbank-plan:`` key.
+The plan of the library was read in several rounds. The first round gave findings DR1 to DR12, each shown by a failing case, and the plan was changed for each. The second round gave four cases, found by reading the plan and not simulated, which are numbered C1 to C4 here. A routed trial of the first ix_lat_x1 gave four findings, T1 to T4, and a reading of the changed plan gave five more, numbered CR1 to CR5 here (R1 to R5 in the review). These tables say, for each, what was done in the project and which test or run covers it. A row whose part is not built yet names the part that will carry its test, and stands in signoff/pending under an ``ixbank-plan:`` key or under the signoff item that will pass when it is built.
+
+Of the findings below, T1, T2, T3, CR3 and CR5 were checked by a run or a test on the redrawn cell (named in each row). T1 and T2 were seen in the trial's own runs and are not reproduced here, and their final proof is a routed block that does not exist yet. CR1, CR2 and CR4 were only read: their parts are not built.
 
 First round
 -----------
@@ -24,7 +26,7 @@ First round
      - high
      - A layout fault built by the whole generator stops at ``signoff extract``, which refuses a layout that fails LVS, so the fault is never caught.
      - ``ixbank gds CELL`` writes only that cell's GDS, with no extraction and no characterisation, for a fault's build.
-     - The command exists. The first layout faults (ROM bit flip, CAM compare cut, rdmux4 swap) will carry the test. Pending as ``ixbank-plan:DR2``.
+     - The command exists, and since T4 it runs no own check of the drawn layout, so a faulted layout is still written. The first layout faults (ROM bit flip, CAM compare cut, rdmux4 swap) will carry the test. Pending as ``ixbank-plan:DR2``.
    * - DR3
      - high
      - The bottom input of a stack is slower only at fast input edges. At slow edges the top input is slower, in the kit's own tables and in ngspice.
@@ -39,7 +41,7 @@ First round
      - high
      - The layer map holds only metals and vias, so a generator that takes every layer from it stops at Activ.
      - The rules table takes Activ, GatPoly, Cont, pSD, NWell and prBoundary by name from the layer properties file, and the metals, vias, pin and text purposes from the layer map.
-     - Built. ``cargo test -p rules``: ``map_and_lyp_agree`` (46 common entries agree), ``map_and_lyp_mismatch_fails``, ``missing_lyp_layer_fails``, ``committed_table_matches_kit``. ix_lat_x1 is drawn from this table and passes the kit's DRC and LVS in ``signoff run``.
+     - Built. ``cargo test -p rules``: ``map_and_lyp_agree``, ``map_and_lyp_mismatch_fails``, ``missing_lyp_layer_fails``, ``lyp_entries_follow_their_names``, ``map_entries_follow_their_lines``. The committed table is held equal to a fresh ``ixbank rules`` by signoff's rebuilt check. ix_lat_x1 is drawn from this table and passes the kit's DRC and LVS in ``signoff run``.
    * - DR6
      - high
      - On the ihp-sg13g2 platform ADDITIONAL_LIBS is never read, so Yosys does not know the ix cells.
@@ -95,7 +97,7 @@ The second round's cases were found by reading the plan. We ran the shortest sim
      - Not built yet. ix_rf1r1w_x1 and charz must measure setup and hold against both WWL and WWL_N, with either edge leading by up to the word-line driver's measured skew, put both constraints in the Liberty file, and check the pair's skew in the routed block. The plan's note that the WL_N lead only shortens the write overlap does not hold, since the lead adds about one stage to every rising write's setup. Pending as ``ixbank-plan:C1``.
    * - C2
      - In ix_lat_x1 and the array bits the bottom input of the read stack is the stored node, which a bench reaches only through D or WBL. That delay contains the write gate and the inverter, so D to Z is slower than RE to Z whichever way the stack is built, and a wrong stack order passes.
-     - Held. The extracted ix_lat_x1 at tt with 18.6 ps edges and 1 fF (``python3 benches/stack_order/run.py``, doc/stack_order.md), on the built netlist and on a copy with both stacks swapped: D to Z is 51 to 84 ps slower than RE to Z on both. The suggested fix, driving the cut data gates of both stacks at once, still passes the swapped copy by 0.5 ps. Measuring each stack alone, with the other held off and both selects driven directly, tells the copies apart: the bottom input is slower by 2.5 and 3.1 ps as built and faster by 2.5 and 2.2 ps swapped.
+     - Held. The extracted ix_lat_x1 at tt with 18.6 ps edges and 1 fF (``python3 benches/stack_order/run.py``, doc/stack_order.md), on the built netlist and on a copy with both stacks swapped. First layout: D to Z is 51 to 84 ps slower than RE to Z on both, the suggested fix (driving the cut data gates of both stacks at once) still passes the swapped copy by 0.5 ps, and measuring each stack alone tells the copies apart (bottom input slower by 2.5 and 3.1 ps as built, faster by 2.5 and 2.2 ps swapped). Redrawn cell, rerun: D to Z is 46 to 75 ps slower on both, the suggested fix passes the swapped copy on the rising edge by 1.3 ps, and each stack alone gives +2.8 and +2.6 ps built and -2.8 and -3.1 ps swapped.
      - Not built yet. The stack-order bench must cut the stored node from the read stacks' gates in its copy of the extracted netlist and measure each stack alone, with the other stack held off, Z held at its starting rail until shortly before the edge, and the select and its complement driven directly. Pending as ``ixbank-plan:C2``.
    * - C3
      - The rf16x8 study times the baseline on the kit's tables and the ix variant on our own ngspice runs, which differ by up to 60% on some arcs, so the slack comparison can report a miss as met.
@@ -105,3 +107,78 @@ The second round's cases were found by reading the plan. We ran the shortest sim
      - Five halvings from a 64 ps bracket centred on the neighbour's setup cannot reach a true value more than 32 ps away, and the search then ends at the bracket's edge with an optimistic result and no error.
      - Held by reading (the arithmetic of the planned search). The write-skew bench already simulates both ends of its bracket and stops with an error when they agree.
      - Not built yet. charz must simulate both ends of each bracket first, widen it until one end passes and the other fails, stop the cell when a count limit is reached, and count these runs in the budget. Pending as ``ixbank-plan:C4``.
+
+Routed trial of the first ix_lat_x1
+-----------------------------------
+
+An 8-word by 4-bit array of the first ix_lat_x1 with a kit-cell decoder was taken through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The cell was redrawn for these findings (Metal1 and GatPoly only, signals across the middle rail as gates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - high
+     - With the platform's own Metal2 tracks (0.42 um pitch), global routing stopped with DRT-0073, no access point on RE, whose pin was a 0.16 um bar beside gate tracks.
+     - Every signal pin is at least 0.23 um wide (sg13g2_inv_1 Y, from the rules table) and holds the kit's Via1 pad at the Metal1 spacing from every other net.
+     - ``cargo test -p cells``: ``every_signal_pin_holds_the_kits_via_pad``, with ``via_landing`` tested just past each limit. ``make pin-access`` (doc/pin_access.md): on the first layout RE had no access point at three phases in every flip, on the redrawn cell every pin has one at all seven phases in all four flips. A routed block with the platform's own tracks is still to come (flow/allcells), pending as ``ixbank:routed``.
+   * - T2
+     - high
+     - The kit's DRC found M2.b between a power-grid via on a rail and the cell's own Metal2 (q and qb crossed the middle rail on Metal2).
+     - No cell draws Metal2 or Via1. q, qb, we_n, re_n, WE and RE cross the middle rail as gate columns.
+     - ``cargo test -p cells``: ``no_cell_draws_metal2``. The kit's DRC passes on the redrawn cell in ``signoff run``. The routed proof, with ix cells under VDD and VSS TopMetal1 stripes, is flow/allcells, pending as ``ixbank:routed``.
+   * - T3
+     - medium
+     - signoff's abutment item placed ix_lat_x1 only against itself, because kit cells are added only where ``library.abuts`` names them.
+     - ``library.abuts`` names 13 kit cells: the inverter, NAND and buffer of a decoder, the cells the latch is compared with, a scan flip-flop with diffusion at its edge, and the fill and decap cells.
+     - ``signoff run``, abutment item: no violation on 55 side-by-side junctions in 8 rows, with the kit cells listed in doc/ix_lat_x1.md.
+   * - T4
+     - medium
+     - ``ixbank gds`` ran the cell's own gate-against-netlist and abutment checks before writing, so a layout fault would end as a failed build, which signoff counts as no catch (DR2).
+     - The build draws and writes. DRC, LVS and abutment are signoff's. geom keeps ``abutment_check`` as a library function with its unit tests.
+     - ``cells::draw`` runs no check of the drawn layout (crates/cells/src/lib.rs). The first layout fault will show the catch, pending as ``ixbank-plan:DR2``.
+
+Review of the changed plan
+--------------------------
+
+The template and the second-round fixes were read once more after the routed trial. The review numbers these findings R1 to R5. They are CR1 to CR5 here, to keep them apart from the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - CR1
+     - high
+     - The rf16x8 baseline maps to 128 sg13g2_dfrbpq_1, and charz had no flip-flop arcs, so the baseline's worst path could not be timed on charz Liberty.
+     - charz characterises edge-triggered flip-flops, tested against a second simulation. The study fixes its kit cell list and marks the rest dont_use.
+     - Read only. Not built: charz and the study will carry it. Pending as ``ixbank-plan:CR1``.
+   * - CR2
+     - medium
+     - With the platform's grid the first VDD TopMetal1 stripe is 51.4 um into the core, so a narrow block never puts an ix cell's middle VDD rail under a VDD via stack.
+     - flow/allcells is at least 60 um wide and places cells under a VDD and a VSS stripe.
+     - Read only. Not built: flow/allcells will carry it. Pending as ``ixbank-plan:CR2``.
+   * - CR3
+     - medium
+     - An on-track via inside each pin at all seven phases is met by only 60 of the kit's 283 signal pins, which route through off-track access.
+     - The rule is what the router finds: a pin-access bench at every phase and flip, with pins at least 0.23 um wide and room for the Via1 pad.
+     - ``make pin-access`` passes on the redrawn ix_lat_x1. It failed on the first layout's LEF (the run in doc/pin_access.md), and its tests hold that it fails on a planted copy with pin D under a Metal2 obstruction (``benches/pin_access/test_run.py``).
+   * - CR4
+     - medium
+     - Characterising the WWL_N arcs with WWL lagging applies the harmful order of C1 and adds about one stage of false hold.
+     - Both arcs of an array bit use the driver's own order, WWL_N lagging by zero to the measured skew.
+     - Read only. Not built: ix_rf1r1w_x1 and charz will carry it, as in C1. Pending as ``ixbank-plan:CR4``.
+   * - CR5
+     - medium
+     - Two gate crossings at the contacted pitch leave a tap piece of 0.072 um², under Act.d and with no room for a contact.
+     - Tap pieces between gaps are at least 0.41 um long (Act.d over the strip height, and a contact with Cnt.c), and closer crossings share one gap.
+     - ``cargo test -p cells``: ``piece_of_the_shortest_length_stays_and_one_step_shorter_goes``, ``gap_near_a_side_edge_runs_to_the_edge``, ``middle_strip_is_cut_around_each_crossing``, ``crossing_outside_the_cell_or_no_piece_left_fails``. The redrawn ix_lat_x1 has seven crossings in one gap and passes the kit's DRC.

@@ -10,7 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from ngspice_run import BenchError, models, simulate  # noqa: E402
+from ngspice_run import BenchError, check_kit, models, simulate  # noqa: E402
 
 ROOT = HERE.parent.parent
 NETLIST = ROOT / "build/extracted/ix_lat_x1.spice"
@@ -376,6 +376,7 @@ def parse_log(text, deck_name, bench):
 
 # RUNNING
 def study(folder, netlist):
+    check_kit()
     cell = read_cell(netlist)
     print("read stacks: " + ", ".join(f"{role} {name}" for role, name in read_stacks(cell).items()))
     variants = copies(cell)

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -317,6 +320,55 @@ class TableTest(unittest.TestCase):
         del results["cut_built"]["re_z_rise"]
         with self.assertRaises(KeyError):
             run.table(results)
+
+
+class StudyTest(unittest.TestCase):
+
+    def setUp(self):
+        self.saved = os.environ.get("PDK_ROOT"), run.simulate, run.check_kit
+        run.simulate = self.fail
+
+    def tearDown(self):
+        root, run.simulate, run.check_kit = self.saved
+        if root is None:
+            os.environ.pop("PDK_ROOT", None)
+        else:
+            os.environ["PDK_ROOT"] = root
+
+    def test_missing_or_garbled_netlist_stops_before_any_run(self):
+        run.check_kit = lambda: None
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "ix_lat_x1.spice"
+            with self.assertRaisesRegex(run.BenchError, "netlist not found"):
+                run.study(Path(folder) / "run", netlist)
+            netlist.write_text(NETLIST.replace("ix_lat_x1", "ix_lat_x2"))
+            with self.assertRaisesRegex(run.BenchError, "no complete .subckt ix_lat_x1"):
+                run.study(Path(folder) / "run", netlist)
+            self.assertFalse((Path(folder) / "run").exists())
+
+    def test_study_without_kit_stops_before_any_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "ix_lat_x1.spice"
+            netlist.write_text(NETLIST)
+            (Path(folder) / "nokit").mkdir()
+            for root in (None, folder):
+                if root is None:
+                    os.environ.pop("PDK_ROOT", None)
+                else:
+                    os.environ["PDK_ROOT"] = root
+                with self.subTest(root), self.assertRaisesRegex(run.BenchError, "PDK_ROOT"):
+                    run.study(Path(folder) / "run", netlist)
+            self.assertFalse((Path(folder) / "run").exists())
+
+    def test_run_without_kit_exits_with_error(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, str(run.HERE / "run.py"), "--folder", f"{folder}/run"],
+                                  env=environment, capture_output=True, text=True, timeout=60)
+            self.assertEqual(done.returncode, 1)
+            self.assertRegex(done.stderr, "^error: model library not found: PDK_ROOT is not set")
+            self.assertEqual(done.stdout, "")
+            self.assertFalse((Path(folder) / "run").exists())
 
 
 if __name__ == "__main__":

@@ -10,7 +10,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from ngspice_run import BenchError, models, simulate  # noqa: E402
+from ngspice_run import BenchError, check_kit, models, simulate  # noqa: E402
+
+ROOT = HERE.parent.parent
+SCHEMATIC = ROOT / "cdl/ix_lat_x1.cdl"
+CELL = "ix_lat_x1"
+ARRAY_CELL = "array_bit"
 
 # CORNERS
 CORNERS = {
@@ -36,6 +41,7 @@ ABOVE = 300e-12  # bracket end before the first closing edge, always writes
 SKEWS = (0.0, 20e-12, 40e-12, 60e-12)
 OVERLAP_HELD = 1e-9  # WWL_N held high this long before WWL falls
 REPLAY_TOLERANCE = 0.01e-12
+INVERTER_LIMIT = 1e-9  # WE to WE_N delay, exclusive
 
 MAX_PROCESSES = 2
 
@@ -60,25 +66,120 @@ class Result:
 
 
 # NETLIST
-DEVICES = """\
-XMN_TG q we d vss sg13_lv_nmos w=0.64u l=0.13u
-XMP_TG q we_n d vdd sg13_lv_pmos w=0.92u l=0.13u
-XMN_FBD q qb nfb vss sg13_lv_nmos w=0.64u l=0.13u
-XMN_FBC nfb we_n vss vss sg13_lv_nmos w=0.64u l=0.13u
-XMP_FBD q qb pfb vdd sg13_lv_pmos w=0.92u l=0.13u
-XMP_FBC pfb we vdd vdd sg13_lv_pmos w=0.92u l=0.13u
-XMN_FWD qb q vss vss sg13_lv_nmos w=0.64u l=0.13u
-XMP_FWD qb q vdd vdd sg13_lv_pmos w=0.92u l=0.13u
-XMN_RDD nrd qb vss vss sg13_lv_nmos w=0.64u l=0.13u
-XMN_RDS z re nrd vss sg13_lv_nmos w=0.64u l=0.13u
-XMP_RDD prd qb vdd vdd sg13_lv_pmos w=0.92u l=0.13u
-XMP_RDS z re_n prd vdd sg13_lv_pmos w=0.92u l=0.13u
-"""
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SIZE = re.compile(rf"(\w+)=({NUMBER}(?:meg|[afpnumkgt])?)$", re.IGNORECASE)
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+WE = "we"
+WE_N = "we_n"  # local inverter output, driven as WWL_N in the array bit
 
-LOCAL_INVERTER = """\
-XMN_WEN we_n we vss vss sg13_lv_nmos w=0.64u l=0.13u
-XMP_WEN we_n we vdd vdd sg13_lv_pmos w=0.92u l=0.13u
-"""
+# bench node of each cell port, RE held low so the read port stays off
+LATCH_NODES = {"d": "d", "we": "we", "re": "0", "z": "z", "vdd": "vdd", "vss": "0"}
+ARRAY_NODES = {"d": "d", "we": "wwl", "we_n": "wwl_n", "re": "0", "z": "z", "vdd": "vdd", "vss": "0"}
+
+
+@dataclass
+class Device:
+    name: str
+    nets: list  # drain, gate, source, bulk
+    model: str
+    sizes: list  # key=value fields as written
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list
+
+
+def schematic_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(line, number, source):
+    fields = line.split()
+    positional = [field for field in fields if "=" not in field]
+    sizes = fields[len(positional):]
+    if fields[0][0] not in "mM" or len(positional) != 6 or positional != fields[:6]:
+        raise BenchError(f"{source}: cannot parse device line {number}: {line}")
+    if positional[5].lower() not in MODELS:
+        raise BenchError(f"{source}: unknown model {positional[5]} on line {number}: {line}")
+    keys = []
+    for size in sizes:
+        match = SIZE.match(size)
+        if not match:
+            raise BenchError(f"{source}: cannot parse size {size} on line {number}: {line}")
+        keys.append(match.group(1).lower())
+    if "w" not in keys or "l" not in keys or len(set(keys)) != len(keys):
+        raise BenchError(f"{source}: device line {number} needs one w and one l: {line}")
+    return Device(fields[0], positional[1:5], positional[5].lower(), sizes)
+
+
+def parse_schematic(text, source):
+    lines = schematic_lines(text)
+    starts = [index for index, (_, line) in enumerate(lines)
+              if [field.lower() for field in line.split()[:2]] == [".subckt", CELL]]
+    if not starts:
+        raise BenchError(f"{source}: no .SUBCKT {CELL}")
+    if len(starts) > 1:
+        raise BenchError(f"{source}: two definitions of {CELL}")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index][1].split()[0].lower() == ".ends"]
+    if not ends:
+        raise BenchError(f"{source}: .SUBCKT {CELL} has no .ENDS")
+
+    ports = lines[start][1].split()[2:]
+    if any("=" in port for port in ports) or len({port.lower() for port in ports}) != len(ports):
+        raise BenchError(f"{source}: cannot parse the ports of {CELL}: {' '.join(ports)}")
+    devices = [parse_device(line, number, source) for number, line in lines[start + 1:ends[0]]]
+    if not devices:
+        raise BenchError(f"{source}: .SUBCKT {CELL} has no devices")
+    names = [device.name.lower() for device in devices]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{source}: {CELL} names a device twice")
+    return Cell(CELL, ports, devices)
+
+
+def read_schematic(path):
+    if not path.is_file():
+        raise BenchError(f"schematic not found: {path}")
+    return parse_schematic(path.read_text(), str(path))
+
+
+# The array bit is ix_lat_x1 with its local WE_N inverter removed and we_n
+# made a port, so that WE and we_n are driven as WWL and WWL_N.
+def array_bit(cell):
+    inverter = [device for device in cell.devices
+                if WE_N in (device.nets[0].lower(), device.nets[2].lower())]
+    kinds = sorted(MODELS[device.model] for device in inverter)
+    if kinds != ["n", "p"] or any(device.nets[1].lower() != WE for device in inverter):
+        found = ", ".join(device.name for device in inverter) or "none"
+        raise BenchError(f"{cell.name}: expected one NMOS and one PMOS from {WE} to {WE_N}, found {found}")
+    if WE_N in (port.lower() for port in cell.ports):
+        raise BenchError(f"{cell.name}: {WE_N} is already a port")
+    devices = [device for device in cell.devices if device not in inverter]
+    return Cell(ARRAY_CELL, [*cell.ports, WE_N], devices)
+
+
+def subckt(cell):
+    # the kit's MOSFETs are subcircuits, so every M line becomes an X line
+    lines = [f".subckt {cell.name} " + " ".join(cell.ports)]
+    lines += [" ".join([f"X{device.name}", *device.nets, device.model, *device.sizes]) for device in cell.devices]
+    return "\n".join([*lines, f".ends {cell.name}"]) + "\n"
+
+
+def instance(cell, nodes):
+    ports = [port.lower() for port in cell.ports]
+    if sorted(ports) != sorted(nodes):
+        raise BenchError(f"{cell.name}: ports {' '.join(cell.ports)}, expected {' '.join(nodes)}")
+    return "Xb " + " ".join(nodes[port] for port in ports) + f" {cell.name}"
 
 
 def set_step(step):
@@ -98,20 +199,14 @@ def levels(edge, vdd):
     raise BenchError(f"unknown data edge {edge!r}")
 
 
-def header(corner, cell):
-    section, vdd, temperature = CORNERS[corner]
-    ports = "d we z vdd vss" if cell == "lat" else "d we we_n z vdd vss"
-    body = DEVICES + (LOCAL_INVERTER if cell == "lat" else "")
+def header(corner, title, cell):
+    section, _, temperature = CORNERS[corner]
     return f"""\
-write skew {cell} {corner}, written by benches/write_skew/run.py
+write skew {title} {corner}, written by benches/write_skew/run.py
 .lib {models()} {section}
 .temp {temperature}
 
-.subckt bit {ports}
-{body}Vre re vss 0
-Vre_n re_n vss {vdd:g}
-.ends
-"""
+{subckt(cell)}"""
 
 
 def run_block(search, quantity):
@@ -139,7 +234,7 @@ def search_block(search, inverter_measure=False):
     if inverter_measure:
         half = search.vdd / 2
         lines += [
-            f"meas tran tinv trig v(we) val={half:g} fall=1 targ v(xb.we_n) val={half:g} rise=1",
+            f"meas tran tinv trig v(we) val={half:g} fall=1 targ v(xb.{WE_N}) val={half:g} rise=1",
             "echo \"IXWS inverter $&tinv\"",
         ]
     lines += [
@@ -172,15 +267,15 @@ def array_searches(corner, edge, inverter):
     ]
 
 
-def array_deck(corner, edge, searches):
+def array_deck(corner, edge, searches, cell):
     vdd = CORNERS[corner][1]
     start, _ = levels(edge, vdd)
-    text = header(corner, "array") + f"""
+    text = header(corner, "array", cell) + f"""
 Vdd vdd 0 {vdd:g}
 {pulse("wwl", "wwl", vdd, 0, T_FALL - RAMP / 2)}
 {pulse("wwl_n", "wwl_n", 0, vdd, T_FALL - RAMP / 2)}
 {pulse("d", "d", start, start, 0)}
-Xb d wwl wwl_n z vdd 0 bit
+{instance(cell, ARRAY_NODES)}
 Cz z 0 5f
 
 .control
@@ -199,14 +294,14 @@ def lat_searches(corner, edge):
     return [Search("local", -BELOW, ABOVE, edge, CORNERS[corner][1])]
 
 
-def lat_deck(corner, edge, searches):
+def lat_deck(corner, edge, searches, cell):
     vdd = CORNERS[corner][1]
     start, _ = levels(edge, vdd)
-    text = header(corner, "lat") + f"""
+    text = header(corner, "lat", cell) + f"""
 Vdd vdd 0 {vdd:g}
 {pulse("we", "we", vdd, 0, T_FALL - RAMP / 2)}
 {pulse("d", "d", start, start, 0)}
-Xb d we z vdd 0 bit
+{instance(cell, LATCH_NODES)}
 Cz z 0 5f
 
 .control
@@ -219,7 +314,6 @@ stop when time > {T_HALT:.6e}
 
 
 # PARSING
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = {
     "search": re.compile(r"IXWS search (\S+)$"),
     "low": re.compile(rf"IXWS low ({NUMBER}) ({NUMBER})$"),
@@ -287,10 +381,14 @@ def check_search(search, records, deck, with_inverter):
         else:
             low = middle
 
-    inverter = float(fields["inverter"][0]) if with_inverter else None
-    if inverter is not None and not 0 < inverter < 1e-9:
-        raise BenchError(f"{deck}: inverter delay {inverter} out of range")
+    inverter = check_inverter(float(fields["inverter"][0]), deck) if with_inverter else None
     return Result(search.label, high, high - low, search.skew, inverter)
+
+
+def check_inverter(delay, deck):
+    if not 0 < delay < INVERTER_LIMIT:
+        raise BenchError(f"{deck}: inverter delay {delay} outside 0 to {INVERTER_LIMIT}")
+    return delay
 
 
 def parse_log(text, deck, searches, with_inverter=False):
@@ -324,7 +422,10 @@ def run_all(jobs, folder):
             for deck, _, searches, inverter in jobs}
 
 
-def study(folder):
+def study(folder, schematic):
+    check_kit()
+    latch = read_schematic(schematic)
+    array = array_bit(latch)
     rows = []
     inverters = {}
 
@@ -333,7 +434,7 @@ def study(folder):
     for corner in CORNERS:
         for edge in ("rise", "fall"):
             searches = lat_searches(corner, edge)
-            jobs.append((f"lat_{corner}_{edge}", lat_deck(corner, edge, searches), searches, True))
+            jobs.append((f"lat_{corner}_{edge}", lat_deck(corner, edge, searches, latch), searches, True))
     for deck, results in run_all(jobs, folder).items():
         _, corner, edge = deck.split("_")
         inverters[corner, edge] = results[0].inverter
@@ -344,7 +445,7 @@ def study(folder):
     for corner in CORNERS:
         for edge in ("rise", "fall"):
             searches = array_searches(corner, edge, inverters[corner, edge])
-            jobs.append((f"rf1r1w_{corner}_{edge}", array_deck(corner, edge, searches), searches, False))
+            jobs.append((f"rf1r1w_{corner}_{edge}", array_deck(corner, edge, searches, array), searches, False))
     for deck, results in run_all(jobs, folder).items():
         _, corner, edge = deck.split("_")
         rows += [("ix_rf1r1w_x1", corner, edge, result) for result in results]
@@ -397,13 +498,14 @@ def tables(rows):
 def main():
     parser = argparse.ArgumentParser(description="setup of ix_rf1r1w_x1 and ix_lat_x1 against word-line skew")
     parser.add_argument("--folder", type=Path, default=HERE / "run", help="run folder")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC, help="CDL schematic of ix_lat_x1")
     parser.add_argument("--step", type=float, default=T_STEP * 1e12, help="time step limit in ps")
     arguments = parser.parse_args()
     set_step(arguments.step * 1e-12)
 
     begin = time.monotonic()
     try:
-        rows = study(arguments.folder)
+        rows = study(arguments.folder, arguments.schematic)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,29 @@
+import os
+import subprocess
+import sys
+import tempfile
 import unittest
+from pathlib import Path
 
 import run
+
+SCHEMATIC = """\
+* test cell
+.SUBCKT ix_lat_x1 D WE RE Z VDD VSS
+*.PININFO D:I WE:I RE:I Z:O VDD:B VSS:B
+MN_WEN we_n WE VSS VSS sg13_lv_nmos w=640.00n l=130.00n
+MP_WEN we_n WE VDD VDD sg13_lv_pmos w=920.00n l=130.00n
+MN_TG q WE D VSS sg13_lv_nmos w=640.00n l=130.00n
+MP_TG q we_n D VDD sg13_lv_pmos w=920.00n
++ l=130.00n
+MN_FBC nfb we_n VSS VSS sg13_lv_nmos w=640.00n l=130.00n
+MN_RDS Z RE nrd VSS sg13_lv_nmos w=640.00n l=130.00n
+.ENDS
+"""
+
+
+def latch(text=SCHEMATIC):
+    return run.parse_schematic(text, "test.cdl")
 
 
 def search(edge="rise", vdd=1.08):
@@ -152,6 +175,23 @@ class BracketTest(unittest.TestCase):
             run.parse_log(log_for(found, half - 1e-4, half - 1e-4, 61e-12), "deck", [found])
 
 
+class InverterLimitTest(unittest.TestCase):
+
+    def test_limits(self):
+        for delay in (1e-15, run.INVERTER_LIMIT * 0.999):
+            self.assertEqual(run.check_inverter(delay, "deck"), delay)
+        for delay in (-1e-15, 0.0, run.INVERTER_LIMIT, run.INVERTER_LIMIT * 1.001):
+            with self.subTest(delay), self.assertRaisesRegex(run.BenchError, "deck: inverter delay .* outside"):
+                run.check_inverter(delay, "deck")
+
+    def test_limit_applies_to_the_log(self):
+        found = search()
+        for inverter in (0.0, run.INVERTER_LIMIT * 1.001):
+            text = log_for(found, 0.0, 1.08, 30e-12, inverter=inverter)
+            with self.subTest(inverter), self.assertRaisesRegex(run.BenchError, "inverter delay"):
+                run.parse_log(text, "deck", [found], with_inverter=True)
+
+
 class TableTest(unittest.TestCase):
 
     def rows(self, resolutions):
@@ -192,9 +232,183 @@ class DeckTest(unittest.TestCase):
             self.assertGreaterEqual(found.high, max(0.0, found.skew) + run.ABOVE)
             self.assertGreater(run.T_FALL - found.high - run.RAMP, 0.0)
 
+    def test_bracket_follows_the_later_edge_in_both_orders(self):
+        lead, lag = (found for found in run.array_searches("ss", "rise", 32e-12) if abs(found.skew) == 32e-12)
+        self.assertEqual((lead.skew, lag.skew), (-32e-12, 32e-12))
+        self.assertAlmostEqual(lead.low, -32e-12 - run.BELOW)
+        self.assertAlmostEqual(lead.high, run.ABOVE)
+        self.assertAlmostEqual(lag.low, -run.BELOW)
+        self.assertAlmostEqual(lag.high, 32e-12 + run.ABOVE)
+
+    def test_skews_sorted_for_inverter_below_and_above_the_sweep(self):
+        for inverter in (10e-12, 50e-12):
+            skews = [found.skew for found in run.array_searches("tt", "fall", inverter)]
+            with self.subTest(inverter):
+                self.assertEqual(skews, sorted(skews))
+                self.assertEqual(skews[0], -inverter)
+                self.assertIn(inverter, skews)
+
     def test_unknown_edge_fails(self):
         with self.assertRaises(run.BenchError):
             run.levels("both", 1.2)
+
+
+class SchematicTest(unittest.TestCase):
+
+    def test_devices_keep_names_and_sizes(self):
+        cell = latch()
+        self.assertEqual(cell.ports, ["D", "WE", "RE", "Z", "VDD", "VSS"])
+        self.assertEqual([device.name for device in cell.devices],
+                         ["MN_WEN", "MP_WEN", "MN_TG", "MP_TG", "MN_FBC", "MN_RDS"])
+        text = run.subckt(cell)
+        self.assertIn("\nXMN_TG q WE D VSS sg13_lv_nmos w=640.00n l=130.00n\n", text)
+        self.assertIn("\nXMP_TG q we_n D VDD sg13_lv_pmos w=920.00n l=130.00n\n", text)
+        self.assertTrue(text.startswith(".subckt ix_lat_x1 D WE RE Z VDD VSS\n"))
+        self.assertTrue(text.endswith(".ends ix_lat_x1\n"))
+
+    def test_committed_schematic_builds_both_cells(self):
+        cell = run.read_schematic(run.SCHEMATIC)
+        array = run.array_bit(cell)
+        self.assertEqual(len(array.devices), len(cell.devices) - 2)
+        run.instance(cell, run.LATCH_NODES)
+        run.instance(array, run.ARRAY_NODES)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(run.BenchError, "schematic not found: .*ix_lat_x1.cdl"):
+                run.read_schematic(Path(folder) / "ix_lat_x1.cdl")
+
+    def test_missing_subcircuit_fails(self):
+        cases = [
+            ("no .SUBCKT ix_lat_x1", ""),
+            ("no .SUBCKT ix_lat_x1", SCHEMATIC.replace("ix_lat_x1 D", "ix_lat_x2 D")),
+            ("has no .ENDS", SCHEMATIC.replace(".ENDS\n", "")),
+            ("two definitions", SCHEMATIC + SCHEMATIC),
+            ("has no devices", ".SUBCKT ix_lat_x1 D WE RE Z VDD VSS\n.ENDS\n"),
+            ("ports", SCHEMATIC.replace("VDD VSS\n*.PININFO", "VDD VDD\n*.PININFO")),
+        ]
+        for message, text in cases:
+            with self.subTest(message), self.assertRaisesRegex(run.BenchError, message):
+                latch(text)
+
+    def test_garbled_device_line_fails(self):
+        line = "MN_TG q WE D VSS sg13_lv_nmos w=640.00n l=130.00n"
+        cases = [
+            ("cannot parse device line 6", "MN_TG q WE D sg13_lv_nmos w=640.00n l=130.00n"),
+            ("cannot parse device line 6", "MN_TG q WE D VSS VSS sg13_lv_nmos w=640.00n l=130.00n"),
+            ("cannot parse device line 6", "MN_TG q WE w=640.00n D VSS sg13_lv_nmos l=130.00n"),
+            ("cannot parse device line 6", "XN_TG q WE D VSS sg13_lv_nmos w=640.00n l=130.00n"),
+            ("cannot parse device line 6", "RN_TG q WE 1k"),
+            ("unknown model nokit_nmos", "MN_TG q WE D VSS nokit_nmos w=640.00n l=130.00n"),
+            ("cannot parse size w=640.00x", "MN_TG q WE D VSS sg13_lv_nmos w=640.00x l=130.00n"),
+            ("cannot parse size w=", "MN_TG q WE D VSS sg13_lv_nmos w= l=130.00n"),
+            ("needs one w and one l", "MN_TG q WE D VSS sg13_lv_nmos w=640.00n"),
+            ("needs one w and one l", "MN_TG q WE D VSS sg13_lv_nmos w=640.00n l=130.00n w=1u"),
+            ("names a device twice", "MN_WEN q WE D VSS sg13_lv_nmos w=640.00n l=130.00n"),
+        ]
+        for message, garbled in cases:
+            with self.subTest(garbled), self.assertRaisesRegex(run.BenchError, f"test.cdl: .*{message}"):
+                latch(SCHEMATIC.replace(line, garbled))
+
+
+class ArrayBitTest(unittest.TestCase):
+
+    def test_local_inverter_removed_and_we_n_made_a_port(self):
+        cell, array = latch(), run.array_bit(latch())
+        self.assertEqual(array.name, run.ARRAY_CELL)
+        self.assertEqual(array.ports, [*cell.ports, "we_n"])
+        self.assertEqual([device.name for device in array.devices], ["MN_TG", "MP_TG", "MN_FBC", "MN_RDS"])
+        self.assertEqual(array.devices, cell.devices[2:])
+
+    def test_missing_or_changed_inverter_fails(self):
+        cases = [
+            SCHEMATIC.replace("MN_WEN we_n WE VSS VSS sg13_lv_nmos w=640.00n l=130.00n\n", ""),
+            SCHEMATIC.replace("MP_WEN we_n WE VDD", "MP_WEN we_n D VDD"),
+            SCHEMATIC.replace("MP_WEN we_n WE VDD VDD sg13_lv_pmos", "MP_WEN we_n WE VDD VDD sg13_lv_nmos"),
+            SCHEMATIC.replace("MN_RDS Z RE nrd", "MN_RDS we_n RE nrd"),
+            SCHEMATIC.replace("we_n", "wen"),
+        ]
+        for text in cases:
+            with self.subTest(text), self.assertRaisesRegex(run.BenchError, "expected one NMOS and one PMOS"):
+                run.array_bit(latch(text))
+
+    def test_we_n_port_already_present_fails(self):
+        text = SCHEMATIC.replace("VDD VSS\n*.PININFO", "VDD VSS we_n\n*.PININFO")
+        with self.assertRaisesRegex(run.BenchError, "already a port"):
+            run.array_bit(latch(text))
+
+
+class InstanceTest(unittest.TestCase):
+
+    def setUp(self):
+        self.saved = run.models
+        run.models = lambda: Path("models.lib")
+
+    def tearDown(self):
+        run.models = self.saved
+
+    def test_ports_mapped_by_name(self):
+        self.assertEqual(run.instance(latch(), run.LATCH_NODES), "Xb d we 0 z vdd 0 ix_lat_x1")
+        self.assertEqual(run.instance(run.array_bit(latch()), run.ARRAY_NODES), "Xb d wwl 0 z vdd 0 wwl_n array_bit")
+        text = SCHEMATIC.replace("D WE RE Z VDD VSS\n", "VSS Z RE WE D VDD\n")
+        self.assertEqual(run.instance(latch(text), run.LATCH_NODES), "Xb 0 z 0 we d vdd ix_lat_x1")
+
+    def test_missing_or_extra_port_fails(self):
+        for ports in ("D WE Z VDD VSS", "D WE RE Z VDD VSS CLK"):
+            text = SCHEMATIC.replace("D WE RE Z VDD VSS\n", ports + "\n")
+            with self.subTest(ports), self.assertRaisesRegex(run.BenchError, "ports .* expected"):
+                run.instance(latch(text), run.LATCH_NODES)
+        with self.assertRaisesRegex(run.BenchError, "ports .* expected"):
+            run.instance(latch(), run.ARRAY_NODES)
+
+    def test_decks_carry_the_built_cells(self):
+        cell = latch()
+        text = run.lat_deck("tt", "rise", run.lat_searches("tt", "rise"), cell)
+        self.assertIn(run.subckt(cell), text)
+        self.assertIn("\nXb d we 0 z vdd 0 ix_lat_x1\n", text)
+        self.assertIn("targ v(xb.we_n)", text)
+        self.assertIn("set num_threads=1", text)
+        array = run.array_bit(cell)
+        text = run.array_deck("ss", "fall", run.array_searches("ss", "fall", 30e-12), array)
+        self.assertIn(run.subckt(array), text)
+        self.assertNotIn("WEN", text)
+        self.assertIn("\nXb d wwl 0 z vdd 0 wwl_n array_bit\n", text)
+
+
+class KitTest(unittest.TestCase):
+
+    def setUp(self):
+        self.saved = os.environ.get("PDK_ROOT"), run.simulate
+        run.simulate = self.fail
+
+    def tearDown(self):
+        root, run.simulate = self.saved
+        if root is None:
+            os.environ.pop("PDK_ROOT", None)
+        else:
+            os.environ["PDK_ROOT"] = root
+
+    def test_study_stops_before_any_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "nokit").mkdir()
+            for root in (None, folder):
+                if root is None:
+                    os.environ.pop("PDK_ROOT", None)
+                else:
+                    os.environ["PDK_ROOT"] = root
+                with self.subTest(root), self.assertRaisesRegex(run.BenchError, "PDK_ROOT"):
+                    run.study(Path(folder) / "run", Path(folder) / "missing.cdl")
+                self.assertFalse((Path(folder) / "run").exists())
+
+    def test_run_without_kit_exits_with_error(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, str(run.HERE / "run.py"), "--folder", f"{folder}/run"],
+                                  env=environment, capture_output=True, text=True, timeout=60)
+            self.assertEqual(done.returncode, 1)
+            self.assertRegex(done.stderr, "^error: model library not found: PDK_ROOT is not set")
+            self.assertEqual(done.stdout, "")
+            self.assertFalse((Path(folder) / "run").exists())
 
 
 if __name__ == "__main__":

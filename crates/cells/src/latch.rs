@@ -1,268 +1,204 @@
-use geom::{contact_column, poly_contact, via1, Cell, GeomError, LayerKind, Rect, RuleSet};
-use topology::{Device, Netlist};
+use geom::{contact_column, Cell, GeomError, Rect, RuleSet};
+use topology::{Netlist, Polarity};
 
-use crate::template::Template;
+use crate::draw::Draw;
+use crate::template::{Template, NWELL, PSD_OVERHANG, PSD_PTAP_LOWER};
 
-// DEVICE BANDS (nm)
-const N_LOWER: (i64, i64) = (480, 1120);
-const P_LOWER: (i64, i64) = (2080, 3000);
-const P_UPPER: (i64, i64) = (4260, 5180);
-const N_UPPER: (i64, i64) = (6400, 7040);
-
-// GATE TRACKS BETWEEN THE BANDS (centre y)
-const TRACK_WE: i64 = 1360;
-const TRACK_WE_N: i64 = 1840;
-const TRACK_RE_N: i64 = 5420;
-const TRACK_STORE: i64 = 5785;
-const TRACK_RE: i64 = 6150;
-
-const SITES: i64 = 9;
-
-/// Where a device is drawn: its gate centre line and the band it sits in.
-struct Placement {
-    device: &'static str,
-    gate_x: i64,
-    band: (i64, i64),
+/// Heights of the device bands and wiring tracks (nm). The upper row mirrors the lower
+/// one about the middle rail.
+///
+/// Lower row, bottom up: NMOS band, channel with tracks t1 (gate pads) and t2 (wire only),
+/// PMOS band, track t3 (gate pads) under the middle rail. Upper row, bottom up: track t3u
+/// over the middle rail, PMOS band, channel with tracks u1 and u2, NMOS band.
+struct Rows {
+    n_lower: (i64, i64),
+    p_lower: (i64, i64),
+    p_upper: (i64, i64),
+    n_upper: (i64, i64),
+    n_strap: (i64, i64),
+    p_strap: (i64, i64),
+    n_strap_upper: (i64, i64),
+    p_strap_upper: (i64, i64),
+    t1: i64,
+    t2: i64,
+    t3: i64,
+    t3u: i64,
+    u1: i64,
+    u2: i64,
 }
 
-const PLACEMENTS: [Placement; 16] = [
-    Placement {
-        device: "MN_TG",
-        gate_x: 1300,
-        band: N_LOWER,
-    },
-    Placement {
-        device: "MP_TG",
-        gate_x: 1300,
-        band: P_LOWER,
-    },
-    Placement {
-        device: "MN_FBD",
-        gate_x: 1810,
-        band: N_LOWER,
-    },
-    Placement {
-        device: "MP_FBD",
-        gate_x: 1810,
-        band: P_LOWER,
-    },
-    Placement {
-        device: "MN_FBC",
-        gate_x: 2120,
-        band: N_LOWER,
-    },
-    Placement {
-        device: "MP_FBC",
-        gate_x: 2600,
-        band: P_LOWER,
-    },
-    Placement {
-        device: "MN_WEN",
-        gate_x: 3360,
-        band: N_LOWER,
-    },
-    Placement {
-        device: "MP_WEN",
-        gate_x: 3360,
-        band: P_LOWER,
-    },
-    Placement {
-        device: "MN_REN",
-        gate_x: 960,
-        band: N_UPPER,
-    },
-    Placement {
-        device: "MP_REN",
-        gate_x: 960,
-        band: P_UPPER,
-    },
-    Placement {
-        device: "MN_FWD",
-        gate_x: 1555,
-        band: N_UPPER,
-    },
-    Placement {
-        device: "MP_FWD",
-        gate_x: 1555,
-        band: P_UPPER,
-    },
-    Placement {
-        device: "MN_RDD",
-        gate_x: 3050,
-        band: N_UPPER,
-    },
-    Placement {
-        device: "MP_RDD",
-        gate_x: 3050,
-        band: P_UPPER,
-    },
-    Placement {
-        device: "MN_RDS",
-        gate_x: 3360,
-        band: N_UPPER,
-    },
-    Placement {
-        device: "MP_RDS",
-        gate_x: 3360,
-        band: P_UPPER,
-    },
-];
-
-struct Draw<'a> {
-    cell: Cell,
-    rules: &'a RuleSet,
+/// Span of the Metal1 strap over a contact column that fills a band.
+fn strap_span(rules: &RuleSet, band: (i64, i64)) -> Result<(i64, i64), GeomError> {
+    let conts = contact_column(rules, 0, band.0, band.1)?;
+    let bottom = conts.iter().map(|c| c.y0).min().unwrap_or(band.0);
+    let top = conts.iter().map(|c| c.y1).max().unwrap_or(band.1);
+    Ok((bottom - rules.m1_endcap_cont, top + rules.m1_endcap_cont))
 }
 
-impl Draw<'_> {
-    fn m1(&mut self, rect: Rect, net: &str) {
-        self.cell.add_net(LayerKind::Metal1, rect, net);
-    }
+impl Rows {
+    fn new(
+        template: &Template,
+        rules: &RuleSet,
+        nmos_width: i64,
+        pmos_width: i64,
+    ) -> Result<Rows, GeomError> {
+        let height = template.height();
+        let mirror = |(y0, y1): (i64, i64)| (height - y1, height - y0);
+        let cont_half = rules.cont_size / 2;
+        let pad_half = cont_half + rules.m1_endcap_cont;
 
-    /// A gate from y0 to y1, straight and of the drawn length.
-    fn gate(&mut self, x: i64, y0: i64, y1: i64, net: &str) {
-        let half = self.rules.poly_width / 2;
-        self.cell.add_net(
-            LayerKind::GatPoly,
-            Rect::new(x - half, y0, x + half, y1),
-            net,
-        );
-    }
+        let n_bottom = PSD_PTAP_LOWER.1 + rules.psd_to_ngate;
+        let n_lower = (n_bottom, n_bottom + nmos_width);
 
-    /// A contact on a poly pad. `pad_x` gives the pad's x extent, the contact is
-    /// placed at `contact_x`; Metal1 is left to the track that lands on it.
-    fn gate_contact(&mut self, contact_x: i64, y: i64, pad_x: (i64, i64), net: &str) {
-        let (cont, pad) = poly_contact(self.rules, contact_x, y);
-        let pad = Rect::new(pad_x.0.min(pad.x0), pad.y0, pad_x.1.max(pad.x1), pad.y1);
-        self.cell.add_net(LayerKind::GatPoly, pad, net);
-        self.cell.add_net(LayerKind::Cont, cont, net);
-    }
-
-    /// Diffusion contacts in a column and the Metal1 strap over them, `strap_width` wide.
-    /// Returns the strap.
-    fn source_drain(
-        &mut self,
-        x: i64,
-        band: (i64, i64),
-        strap_width: i64,
-        net: &str,
-    ) -> Result<Rect, GeomError> {
-        let conts = contact_column(self.rules, x, band.0, band.1)?;
-        let top = conts.iter().map(|c| c.y1).max().unwrap_or(band.1);
-        let bottom = conts.iter().map(|c| c.y0).min().unwrap_or(band.0);
-        for cont in conts {
-            self.cell.add_net(LayerKind::Cont, cont, net);
+        // t3 sits between the PMOS band and the middle rail
+        let rail_bottom = template.row_height - template.rail_width / 2;
+        let p_top = rail_bottom - rules.m1_space - pad_half - cont_half - rules.poly_cont_to_activ;
+        let p_lower = (p_top - pmos_width, p_top);
+        if p_lower.0 < NWELL.0 + rules.nwell_over_pactiv {
+            return Err(GeomError(format!(
+                "a PMOS {pmos_width} nm wide does not fit the band between the NWell edge and t3"
+            )));
         }
-        let strap = Rect::new(
-            x - strap_width / 2,
-            bottom - self.rules.m1_endcap_cont,
-            x + strap_width / 2,
-            top + self.rules.m1_endcap_cont,
-        );
-        self.m1(strap, net);
-        Ok(strap)
-    }
 
-    /// A Via1 with its pads. `along_track` puts the end caps along a horizontal gate track
-    /// rather than along a vertical strap.
-    fn via(&mut self, x: i64, y: i64, along_track: bool, net: &str) {
-        let via = via1(self.rules, x, y, !along_track);
-        self.cell.add_net(LayerKind::Via1, via.cut, net);
-        self.cell.add_net(LayerKind::Metal1, via.metal1, net);
-        self.cell.add_net(LayerKind::Metal2, via.metal2, net);
-    }
+        let n_strap = strap_span(rules, n_lower)?;
+        let p_strap = strap_span(rules, p_lower)?;
+        let t1 = (n_lower.1 + rules.poly_cont_to_activ + cont_half)
+            .max(n_strap.1 + rules.m1_space + pad_half);
+        let t2 = t1 + pad_half + rules.m1_space + rules.m1_width / 2;
+        if t2 + rules.m1_width / 2 + rules.m1_space > p_strap.0 {
+            return Err(GeomError(
+                "the lower channel has no room for two tracks".to_string(),
+            ));
+        }
+        let t3 = p_top + rules.poly_cont_to_activ + cont_half;
 
-    fn m2(&mut self, x: i64, y0: i64, y1: i64, net: &str) {
-        let half = self.rules.m2_width / 2;
-        let cap = self.rules.via1_size / 2 + self.rules.m2_endcap_via1;
-        self.cell.add_net(
-            LayerKind::Metal2,
-            Rect::new(x - half, y0 - cap, x + half, y1 + cap),
-            net,
-        );
-    }
-
-    fn activ(&mut self, x0: i64, x1: i64, band: (i64, i64)) {
-        self.cell
-            .add(LayerKind::Activ, Rect::new(x0, band.0, x1, band.1));
-    }
-
-    fn pin(&mut self, rect: Rect, net: &str) {
-        self.m1(rect, net);
-        self.cell.add_net(LayerKind::Metal1Pin, rect, net);
-        self.cell.label(
-            LayerKind::Metal1Text,
-            net,
-            (rect.x0 + rect.x1) / 2,
-            (rect.y0 + rect.y1) / 2,
-        );
+        let p_upper = mirror(p_lower);
+        let n_upper = mirror(n_lower);
+        let u1 = p_upper.1 + rules.poly_cont_to_activ + cont_half;
+        let u2 = height - n_strap.1 - rules.m1_space - pad_half;
+        let pad_poly = rules.cont_size + 2 * rules.poly_over_cont;
+        if u2 - u1 < pad_poly + rules.poly_space
+            || u2 + cont_half + rules.poly_cont_to_activ > n_upper.0
+        {
+            return Err(GeomError(
+                "the upper channel has no room for two pad tracks".to_string(),
+            ));
+        }
+        Ok(Rows {
+            n_lower,
+            p_lower,
+            p_upper,
+            n_upper,
+            n_strap,
+            p_strap,
+            n_strap_upper: mirror(n_strap),
+            p_strap_upper: mirror(p_strap),
+            t1,
+            t2,
+            t3,
+            t3u: height - t3,
+            u1,
+            u2,
+        })
     }
 }
 
-fn placed_device<'a>(netlist: &'a Netlist, placement: &Placement) -> Result<&'a Device, GeomError> {
-    netlist
+/// Gate columns and diffusion contacts (x, nm), left to right. Columns a, c, b, q, r, rdd
+/// and s cross the middle rail.
+struct Columns {
+    x0: i64,
+    a: i64,
+    x2: i64,
+    c: i64,
+    x4: i64,
+    b: i64,
+    x6: i64,
+    q: i64,
+    r: i64,
+    rdd: i64,
+    s: i64,
+    z: i64,
+    sites: i64,
+}
+
+impl Columns {
+    fn new(template: &Template, rules: &RuleSet) -> Columns {
+        let grid = |v: i64| (v + rules.grid - 1) / rules.grid * rules.grid;
+        // Activ to a side edge: half of Act.b, and pSD.c inside the implant's overhang
+        let margin = grid(rules.activ_space / 2).max(rules.psd_over_pactiv - PSD_OVERHANG);
+        let cont_to_edge = rules.cont_size / 2 + rules.activ_over_cont;
+        let contacted = rules.gate_to_cont();
+        let gap = cont_to_edge + rules.poly_to_activ + rules.poly_width / 2;
+        let wires = rules.m1_width + rules.m1_space; // two narrow verticals of two nets
+        let pad_to_poly =
+            rules.cont_size / 2 + rules.poly_over_cont + rules.poly_space + rules.poly_width / 2;
+
+        // the WE pad on t3u clears the upper VDD strap left of it
+        let a = margin + cont_to_edge + wires;
+        let x0 = a - contacted;
+        let x2 = a + contacted;
+        let c = (x2 + contacted).max(a + contacted + gap);
+        let x4 = c + contacted;
+        let b = x4 + contacted;
+        let x6 = b + contacted;
+        // the we_n pad on u1 clears the qb strap of the forward inverter
+        let q = (b + wires + contacted).max(x6 + gap);
+        let r = q + 2 * contacted;
+        let rdd = r + contacted + gap;
+        let s = rdd + (rules.poly_width + rules.poly_space).max(pad_to_poly);
+        let z = s + wires;
+        let right = z + cont_to_edge + margin;
+        let sites = (right + template.site_width - 1) / template.site_width;
+        Columns {
+            x0,
+            a,
+            x2,
+            c,
+            x4,
+            b,
+            x6,
+            q,
+            r,
+            rdd,
+            s,
+            z,
+            sites,
+        }
+    }
+
+    fn crossings(&self) -> [i64; 7] {
+        [self.a, self.c, self.b, self.q, self.r, self.rdd, self.s]
+    }
+}
+
+/// One width for every device of a polarity, drawn as one finger filling its band.
+fn band_width(netlist: &Netlist, polarity: Polarity, rules: &RuleSet) -> Result<i64, GeomError> {
+    let mut width = None;
+    for device in netlist
         .devices
         .iter()
-        .find(|d| d.name == placement.device)
-        .ok_or_else(|| {
-            GeomError(format!(
-                "ix_lat_x1: device {} is not in the netlist",
-                placement.device
-            ))
-        })
-}
-
-/// Checks that the netlist holds exactly the devices that are drawn, and that each
-/// fits its band in one finger.
-fn check_devices(netlist: &Netlist, rules: &RuleSet) -> Result<(), GeomError> {
-    for placement in &PLACEMENTS {
-        let device = placed_device(netlist, placement)?;
-        let band = placement.band.1 - placement.band.0;
-        let width = (device.width_um * 1000.0).round() as i64;
-        let length = (device.length_um * 1000.0).round() as i64;
-        if width != band {
+        .filter(|d| d.polarity() == Some(polarity))
+    {
+        let w = (device.width_um * 1000.0).round() as i64;
+        let l = (device.length_um * 1000.0).round() as i64;
+        if l != rules.poly_width {
             return Err(GeomError(format!(
-                "ix_lat_x1: {} is {} nm wide in the netlist and its band holds {} nm",
-                device.name, width, band
+                "{}: {} has L = {l} nm and gates are drawn {} nm long",
+                netlist.name, device.name, rules.poly_width
             )));
         }
-        if length != rules.poly_width {
-            return Err(GeomError(format!(
-                "ix_lat_x1: {} has L = {} nm and gates are drawn {} nm long",
-                device.name, length, rules.poly_width
-            )));
-        }
-    }
-    for device in &netlist.devices {
-        if !PLACEMENTS.iter().any(|p| p.device == device.name) {
-            return Err(GeomError(format!(
-                "ix_lat_x1: device {} has no placement",
-                device.name
-            )));
-        }
-    }
-    Ok(())
-}
-
-/// Checks that each device's gate is drawn across its band on the net that the netlist gives.
-fn check_gates(cell: &Cell, netlist: &Netlist) -> Result<(), GeomError> {
-    for placement in &PLACEMENTS {
-        let device = placed_device(netlist, placement)?;
-        let crossing = cell.on(LayerKind::GatPoly).find(|shape| {
-            (shape.rect.x0 + shape.rect.x1) / 2 == placement.gate_x
-                && shape.rect.y0 < placement.band.0
-                && shape.rect.y1 > placement.band.1
-        });
-        match crossing.and_then(|shape| shape.net.as_deref()) {
-            Some(net) if net == device.gate => {}
-            found => {
+        match width {
+            None => width = Some(w),
+            Some(first) if first != w => {
                 return Err(GeomError(format!(
-                    "ix_lat_x1: gate of {} at x = {} nm is drawn on {:?}, the netlist gives {}",
-                    device.name, placement.gate_x, found, device.gate
+                    "{}: {} is {w} nm wide and the band holds {first} nm",
+                    netlist.name, device.name
                 )))
             }
+            _ => {}
         }
     }
-    Ok(())
+    width.ok_or_else(|| GeomError(format!("{}: no {polarity:?} device", netlist.name)))
 }
 
 pub fn ix_lat_x1(
@@ -270,144 +206,161 @@ pub fn ix_lat_x1(
     template: &Template,
     rules: &RuleSet,
 ) -> Result<Cell, GeomError> {
-    check_devices(netlist, rules)?;
-    let base = template.base("ix_lat_x1", SITES, rules)?;
+    let nmos = band_width(netlist, Polarity::Nmos, rules)?;
+    let pmos = band_width(netlist, Polarity::Pmos, rules)?;
+    let rows = Rows::new(template, rules, nmos, pmos)?;
+    let x = Columns::new(template, rules);
+    let base = template.base(&netlist.name, x.sites, &x.crossings(), rules)?;
     let mut d = Draw { cell: base, rules };
-    let endcap = rules.poly_endcap;
-    let cont = rules.cont_size;
-    let m1_cap = rules.m1_endcap_cont;
-    let via_strap = rules.via1_size + 2 * rules.m1_over_via1;
+
     let row = template.row_height;
     let top = template.height();
+    let half_rail = template.rail_width / 2;
+    let endcap = rules.poly_endcap;
+    let pad_poly_half = rules.cont_size / 2 + rules.poly_over_cont;
+    let edge = rules.cont_size / 2 + rules.activ_over_cont;
+    let wire = rules.m1_width / 2;
+    let pin_half = template.pin_width / 2;
+    let low_n = (rows.n_lower.0 - endcap, rows.n_lower.1 + endcap);
+    let up_n = (rows.n_upper.0 - endcap, rows.n_upper.1 + endcap);
 
-    // LOWER ROW: WRITE GATE, KEEPER AND WE_N
-    d.activ(810, 3850, N_LOWER);
-    d.activ(810, 3850, P_LOWER);
-    let n_low = (N_LOWER.0 - endcap, N_LOWER.1 + endcap);
-    let p_low = (P_LOWER.0 - endcap, P_LOWER.1 + endcap);
-    let pad_half = cont / 2 + rules.poly_over_cont;
-
-    // write transmission gate, split: NMOS on WE, PMOS on WE_N
-    d.gate(1300, n_low.0, TRACK_WE + pad_half, "WE");
-    d.gate_contact(1385, TRACK_WE, (1235, 1535), "WE");
-    d.gate(1300, TRACK_WE_N - pad_half, p_low.1, "we_n");
-    d.gate_contact(1385, TRACK_WE_N, (1235, 1535), "we_n");
-
-    // keeper data gate, contacted above the PMOS band
-    d.gate(1810, n_low.0, p_low.1, "qb");
-    d.gate_contact(2055, 3220, (1745, 2205), "qb");
-
-    // keeper clocks, split
-    d.gate(2120, n_low.0, TRACK_WE_N + pad_half, "we_n");
-    d.gate_contact(2205, TRACK_WE_N, (2055, 2355), "we_n");
-    d.gate(2600, TRACK_WE - pad_half, p_low.1, "WE");
-    d.gate_contact(2685, TRACK_WE, (2535, 2835), "WE");
-
-    // WE_N inverter
-    d.gate(3360, n_low.0, p_low.1, "WE");
-    d.gate_contact(3360, TRACK_WE, (3210, 3510), "WE");
-
-    // lower diffusion columns
-    let d_n = d.source_drain(960, N_LOWER, cont, "D")?;
-    let d_p = d.source_drain(960, P_LOWER, cont, "D")?;
-    d.source_drain(1555, N_LOWER, via_strap, "q")?;
-    d.source_drain(1555, P_LOWER, via_strap, "q")?;
-    let vss = d.source_drain(2855, N_LOWER, cont, "VSS")?;
-    d.m1(Rect::new(vss.x0, 0, vss.x1, vss.y1), "VSS");
-    let vdd = d.source_drain(2855, P_LOWER, cont, "VDD")?;
-    d.m1(Rect::new(vdd.x0, vdd.y0, vdd.x1, row), "VDD");
-    let wen_n = d.source_drain(3700, N_LOWER, cont, "we_n")?;
-    let wen_p = d.source_drain(3700, P_LOWER, cont, "we_n")?;
-    d.m1(Rect::new(wen_n.x0, wen_n.y0, wen_n.x1, wen_p.y1), "we_n");
-
-    // lower gate tracks
-    let track = |y: i64| (y - cont / 2, y + cont / 2);
-    let (we0, we1) = track(TRACK_WE);
-    let (wn0, wn1) = track(TRACK_WE_N);
-    d.m1(Rect::new(1385 - cont / 2 - m1_cap, we0, 3440, we1), "WE");
-    d.m1(
-        Rect::new(1385 - cont / 2 - m1_cap, wn0, wen_n.x1, wn1),
-        "we_n",
-    );
-
-    // keeper data gate pad, with the qb via
-    d.m1(Rect::new(1895, 3090, 2215, 3380), "qb");
-    d.via(2055, 3220, false, "qb");
-
-    // q from both lower straps
-    d.via(1555, 800, false, "q");
-    d.via(1555, 2540, false, "q");
-
-    // pins D and WE
-    d.pin(Rect::new(880, d_n.y0, 1040, d_p.y1), "D");
-    d.pin(Rect::new(3280, d_n.y0, 3440, we1 + m1_cap), "WE");
-
-    // UPPER ROW: RE_N, FORWARD INVERTER AND READ STACKS
-    d.activ(470, 2205, P_UPPER);
-    d.activ(470, 2205, N_UPPER);
-    d.activ(2645, 3990, P_UPPER);
-    d.activ(2645, 3990, N_UPPER);
-    let p_up = (P_UPPER.0 - endcap, P_UPPER.1 + endcap);
-    let n_up = (N_UPPER.0 - endcap, N_UPPER.1 + endcap);
-
-    // RE_N inverter
-    d.gate(960, p_up.0, n_up.1, "RE");
-    d.gate_contact(960, TRACK_RE, (810, 1110), "RE");
-
-    // forward inverter
-    d.gate(1555, p_up.0, n_up.1, "q");
-    d.gate_contact(1555, TRACK_STORE, (1405, 1705), "q");
-
-    // read stack, data gate
-    d.gate(3050, p_up.0, n_up.1, "qb");
-    d.gate_contact(2965, TRACK_STORE, (2815, 3115), "qb");
-
-    // read stack, enable gates nearest Z, split
-    d.gate(3360, p_up.0, TRACK_RE_N + pad_half, "re_n");
-    d.gate_contact(3445, TRACK_RE_N, (3295, 3595), "re_n");
-    d.gate(3360, TRACK_RE - pad_half, n_up.1, "RE");
-    d.gate_contact(3445, TRACK_RE, (3295, 3595), "RE");
-
-    // upper diffusion columns
-    let ren_p = d.source_drain(620, P_UPPER, cont, "re_n")?;
-    let ren_n = d.source_drain(620, N_UPPER, cont, "re_n")?;
-    d.m1(Rect::new(ren_p.x0, ren_p.y0, ren_p.x1, ren_n.y1), "re_n");
-    for x in [1300, 2795] {
-        let vdd = d.source_drain(x, P_UPPER, cont, "VDD")?;
-        d.m1(Rect::new(vdd.x0, row, vdd.x1, vdd.y1), "VDD");
-        let vss = d.source_drain(x, N_UPPER, cont, "VSS")?;
-        d.m1(Rect::new(vss.x0, vss.y0, vss.x1, top), "VSS");
+    // DIFFUSION
+    let left = x.x0 - edge;
+    let right = x.x6 + edge;
+    let read_left = x.rdd - rules.gate_to_cont() - edge;
+    let read_right = x.z + edge;
+    for band in [rows.n_lower, rows.p_lower] {
+        d.activ(left, right, band);
+        d.activ(read_left, read_right, band);
     }
-    d.source_drain(2055, P_UPPER, via_strap, "qb")?;
-    d.source_drain(2055, N_UPPER, via_strap, "qb")?;
-    let z_p = d.source_drain(3840, P_UPPER, cont, "Z")?;
-    let z_n = d.source_drain(3840, N_UPPER, cont, "Z")?;
+    let vdd_upper = x.a - rules.m1_width - rules.m1_space;
+    let wen_out = x.a + rules.gate_to_cont();
+    let qb_out = x.q - rules.gate_to_cont();
+    let shared = x.q + rules.gate_to_cont();
+    let ren_out = x.r + rules.gate_to_cont();
+    for band in [rows.p_upper, rows.n_upper] {
+        d.activ(vdd_upper - edge, wen_out + edge, band);
+        d.activ(qb_out - edge, ren_out + edge, band);
+    }
 
-    // upper gate tracks
-    let (rn0, rn1) = track(TRACK_RE_N);
-    let (re0, re1) = track(TRACK_RE);
-    let track_end = 3445 + cont / 2 + m1_cap;
-    d.m1(Rect::new(ren_p.x0, rn0, track_end, rn1), "re_n");
-    d.m1(Rect::new(880, re0, track_end, re1), "RE");
-    let store = (TRACK_STORE - via_strap / 2, TRACK_STORE + via_strap / 2);
-    d.m1(Rect::new(1270, store.0, 1700, store.1), "q");
-    d.m1(
-        Rect::new(1910, store.0, 2965 + cont / 2 + m1_cap, store.1),
-        "qb",
+    // GATES
+    // write side: WE on TG-N and the keeper's PMOS clock, qb on the keeper, we_n on the
+    // keeper's NMOS clock and TG-P; the first two go on to the upper row
+    d.gate(x.a, low_n.0, up_n.1, "WE");
+    d.gate(x.c, low_n.0, rows.u2, "qb");
+    d.gate(x.b, low_n.0, rows.u1, "we_n");
+    // q reaches the forward inverter above through a gap in the lower PMOS band
+    d.gate(x.q, rows.t1, up_n.1, "q");
+    d.gate(x.r, rows.t1, up_n.1, "RE");
+    d.gate(x.rdd, low_n.0, rows.u1, "qb");
+    // split read select: RE below the channel, re_n above it
+    d.gate(x.s, low_n.0, rows.t1, "RE");
+    d.gate(x.s, rows.p_lower.0 - endcap, rows.u2, "re_n");
+    if rows.t1 + pad_poly_half + rules.poly_space > rows.p_lower.0 - endcap {
+        return Err(GeomError(
+            "ix_lat_x1: the split read gate has no room in the lower channel".to_string(),
+        ));
+    }
+
+    // gate pads
+    let we_pad = d.poly_pad(x.a, rows.t3u, "WE");
+    let qb_pad_c = d.poly_pad(x.c, rows.u2, "qb");
+    let we_n_pad = d.poly_pad(x.b, rows.u1, "we_n");
+    let q_pad_low = d.poly_pad(x.q, rows.t1, "q");
+    let q_pad_high = d.poly_pad(x.q, rows.t3, "q");
+    let re_pad = d.poly_pad(x.r, rows.t1, "RE");
+    let qb_pad_read = d.poly_pad(x.rdd, rows.u1, "qb");
+    let re_pad_read = d.poly_pad(x.s, rows.t1, "RE");
+    let re_n_pad_low = d.poly_pad(x.s, rows.t3u, "re_n");
+    let re_n_pad_high = d.poly_pad(x.s, rows.u2, "re_n");
+
+    // LOWER ROW CONTACTS
+    let d_n = d.diffusion(x.x0, rows.n_lower, "D")?;
+    d.diffusion(x.x0, rows.p_lower, "VDD")?;
+    d.riser(x.x0, rows.p_strap.1 - wire, row - half_rail, "VDD");
+    let q_n = d.diffusion(x.x2, rows.n_lower, "q")?;
+    let q_p = d.diffusion(x.x4, rows.p_lower, "q")?;
+    d.diffusion(x.x6, rows.n_lower, "VSS")?;
+    d.riser(x.x6, 0, rows.n_strap.0 + wire, "VSS");
+    let d_p = d.diffusion(x.x6, rows.p_lower, "D")?;
+    let read_supply = x.rdd - rules.gate_to_cont();
+    d.diffusion(read_supply, rows.n_lower, "VSS")?;
+    d.riser(read_supply, 0, rows.n_strap.0 + wire, "VSS");
+    d.diffusion(read_supply, rows.p_lower, "VDD")?;
+    d.riser(read_supply, rows.p_strap.1 - wire, row - half_rail, "VDD");
+    let z_n = d.diffusion(x.z, rows.n_lower, "Z")?;
+    let z_p = d.diffusion(x.z, rows.p_lower, "Z")?;
+
+    // LOWER ROW WIRES
+    // D joins its NMOS end at the left to its PMOS end at x6 along t2
+    let d_pin = Rect::new(x.x0 - pin_half, d_n.y0, x.x0 + pin_half, rows.t2 + wire);
+    d.pin(d_pin, "D");
+    d.track(rows.t2, d_pin.x0, x.x6 + wire, "D");
+    d.riser(x.x6, rows.t2 - wire, d_p.y1, "D");
+    // q: NMOS side along t1, PMOS side along t3, joined through the q gate
+    d.riser(x.x2, q_n.y0, rows.t1 + wire, "q");
+    d.track(rows.t1, x.x2 - wire, q_pad_low.x1, "q");
+    d.riser(x.x4, q_p.y0, rows.t3 + wire, "q");
+    d.track(rows.t3, x.x4 - wire, q_pad_high.x1, "q");
+    // RE pin over both RE pads
+    let re_pin = Rect::new(
+        re_pad.x0,
+        rows.n_strap.1 + rules.m1_space,
+        re_pad_read.x1,
+        re_pad.y1.max(rows.t1 + template.pin_width),
     );
+    d.pin(re_pin, "RE");
+    // Z: wide over both straps, narrow beside the RE pad
+    let z_wide = |strap: Rect| Rect::new(x.z - pin_half, strap.y0, x.z + pin_half, strap.y1);
+    d.pin(z_wide(z_n), "Z");
+    d.m1(z_wide(z_p), "Z");
+    d.riser(x.z, z_n.y1 - wire, z_p.y0 + wire, "Z");
 
-    // q and qb between the rows
-    d.via(1555, TRACK_STORE, true, "q");
-    d.m2(1555, 800, TRACK_STORE, "q");
-    d.via(2055, 4720, false, "qb");
-    d.via(2055, TRACK_STORE, true, "qb");
-    d.via(2055, 6720, false, "qb");
-    d.m2(2055, 3220, 6720, "qb");
+    // UPPER ROW CONTACTS
+    d.diffusion(vdd_upper, rows.p_upper, "VDD")?;
+    d.riser(
+        vdd_upper,
+        row + half_rail,
+        rows.p_strap_upper.0 + wire,
+        "VDD",
+    );
+    d.diffusion(vdd_upper, rows.n_upper, "VSS")?;
+    d.riser(vdd_upper, rows.n_strap_upper.1 - wire, top, "VSS");
+    let wen_p = d.diffusion(wen_out, rows.p_upper, "we_n")?;
+    let wen_n = d.diffusion(wen_out, rows.n_upper, "we_n")?;
+    let qb_p = d.diffusion(qb_out, rows.p_upper, "qb")?;
+    let qb_n = d.diffusion(qb_out, rows.n_upper, "qb")?;
+    let vdd_shared = d.diffusion(shared, rows.p_upper, "VDD")?;
+    d.riser(shared, row + half_rail, vdd_shared.y0 + wire, "VDD");
+    let vss_shared = d.diffusion(shared, rows.n_upper, "VSS")?;
+    d.riser(shared, vss_shared.y1 - wire, top, "VSS");
+    let ren_p = d.diffusion(ren_out, rows.p_upper, "re_n")?;
+    let ren_n = d.diffusion(ren_out, rows.n_upper, "re_n")?;
 
-    // pins RE and Z
-    d.pin(Rect::new(880, re0 - m1_cap, 1040, 7090), "RE");
-    d.pin(Rect::new(3760, z_p.y0, 3920, z_n.y1), "Z");
+    // UPPER ROW WIRES
+    // WE pin along t3u, under the upper PMOS band
+    let we_pin = Rect::new(
+        we_pad.x0,
+        row + half_rail + rules.m1_space,
+        (x.c + x.b) / 2,
+        rows.p_strap_upper.0 - rules.m1_space,
+    );
+    d.pin(we_pin, "WE");
+    // we_n: both ends of the WE_N inverter to the we_n pad along u1; the rise to the
+    // NMOS end keeps left of the qb pad on u2
+    let jog = x.c - qb_pad_c.width() / 2 - rules.m1_space - wire;
+    d.riser(wen_out, wen_p.y1 - wire, rows.u1 + wire, "we_n");
+    d.track(rows.u1, jog - wire, we_n_pad.x1, "we_n");
+    d.riser(jog, rows.u1 - wire, wen_n.y1, "we_n");
+    // qb: the forward inverter's ends joined, then to the qb pads on u2 and u1
+    d.riser(qb_out, qb_p.y1 - wire, qb_n.y0 + wire, "qb");
+    d.track(rows.u2, qb_pad_c.x0, qb_out + wire, "qb");
+    d.track(rows.u1, qb_out - wire, qb_pad_read.x1, "qb");
+    // re_n: PMOS end along t3u and NMOS end along u2, joined through the re_n gate
+    d.riser(ren_out, rows.t3u - wire, ren_p.y0 + wire, "re_n");
+    d.track(rows.t3u, ren_out - wire, re_n_pad_low.x1, "re_n");
+    d.riser(ren_out, rows.u2 - wire, ren_n.y0 + wire, "re_n");
+    d.track(rows.u2, ren_out - wire, re_n_pad_high.x1, "re_n");
 
-    check_gates(&d.cell, netlist)?;
     Ok(d.cell)
 }

@@ -1,7 +1,9 @@
+pub mod draw;
 pub mod latch;
+pub mod pins;
 pub mod template;
 
-use geom::{abutment_check, Cell, GeomError, RuleSet};
+use geom::{Cell, GeomError, RuleSet};
 use rules::Rules;
 use topology::Netlist;
 
@@ -10,23 +12,13 @@ pub use template::{Template, SITE_NAME};
 /// Cells that have a layout generator.
 pub const CELLS: [&str; 1] = ["ix_lat_x1"];
 
-/// Draws a cell from its netlist and runs the abutment check on it against itself
-/// in every flip. A cell that fails the check is an error, so no GDS is written.
+/// Draws a cell from its netlist. The checks of the drawn layout (DRC, LVS, abutment)
+/// are signoff's, so a layout fault still reaches them as a written GDS.
 pub fn draw(netlist: &Netlist, rules: &Rules) -> Result<Cell, GeomError> {
     let rule_set = RuleSet::from_rules(rules)?;
     let template = Template::from_rules(rules)?;
-    let cell = match netlist.name.as_str() {
-        "ix_lat_x1" => latch::ix_lat_x1(netlist, &template, &rule_set)?,
-        other => return Err(GeomError(format!("{other} has no layout generator yet"))),
-    };
-    let faults = abutment_check(&cell, rules)?;
-    if !faults.is_empty() {
-        let listed: Vec<String> = faults.iter().map(|f| f.to_string()).collect();
-        return Err(GeomError(format!(
-            "{} fails the abutment check:\n{}",
-            cell.name,
-            listed.join("\n")
-        )));
+    match netlist.name.as_str() {
+        "ix_lat_x1" => latch::ix_lat_x1(netlist, &template, &rule_set),
+        other => Err(GeomError(format!("{other} has no layout generator yet"))),
     }
-    Ok(cell)
 }

@@ -23,6 +23,7 @@ pub struct Template {
     pub site_width: i64,
     pub row_height: i64,
     pub rail_width: i64,
+    pub pin_width: i64, // narrowest signal pin where a via may land
 }
 
 impl Template {
@@ -31,6 +32,7 @@ impl Template {
             site_width: rules.nm("site.width")?,
             row_height: rules.nm("row.height")?,
             rail_width: rules.nm("rail.width")?,
+            pin_width: rules.nm("pin.width")?,
         })
     }
 
@@ -50,8 +52,16 @@ impl Template {
     }
 
     /// An empty double-height cell of `sites` sites: rails with their pins and labels,
-    /// full-width tap strips with a contact under each site, pSD edges and the shared NWell.
-    pub fn base(&self, name: &str, sites: i64, rules: &RuleSet) -> Result<Cell, GeomError> {
+    /// tap strips with a contact under each site (or one per middle piece that misses them), pSD edges and the shared NWell.
+    /// `crossings` are the centre lines of gates that cross the middle rail; the middle
+    /// tap strip is cut around them (see `middle_taps`).
+    pub fn base(
+        &self,
+        name: &str,
+        sites: i64,
+        crossings: &[i64],
+        rules: &RuleSet,
+    ) -> Result<Cell, GeomError> {
         if sites < 1 {
             return Err(GeomError(format!("{name}: a cell needs one site or more")));
         }
@@ -67,13 +77,29 @@ impl Template {
         }
 
         // tap strips
-        let taps = [(PTAP_LOWER, "VSS"), (NTAP, "VDD"), (PTAP_UPPER, "VSS")];
-        for ((y0, y1), net) in taps {
-            cell.add_net(LayerKind::Activ, Rect::new(0, y0, width, y1), net);
-            for site in 0..sites {
-                let cx = site * self.site_width + self.site_width / 2;
-                for cont in contact_column(rules, cx, y0, y1)? {
-                    cell.add_net(LayerKind::Cont, cont, net);
+        let middle = middle_taps(name, width, crossings, rules)?;
+        let strips = [
+            (PTAP_LOWER, "VSS", vec![(0, width)]),
+            (NTAP, "VDD", middle),
+            (PTAP_UPPER, "VSS", vec![(0, width)]),
+        ];
+        for ((y0, y1), net, pieces) in strips {
+            for (x0, x1) in pieces {
+                cell.add_net(LayerKind::Activ, Rect::new(x0, y0, x1, y1), net);
+                let reach = rules.cont_size / 2 + rules.activ_over_cont;
+                let mut centres: Vec<i64> = (0..sites)
+                    .map(|site| site * self.site_width + self.site_width / 2)
+                    .filter(|cx| cx - reach >= x0 && cx + reach <= x1)
+                    .collect();
+                // a piece between two gaps may miss every site centre
+                if centres.is_empty() {
+                    let middle = (x0 + x1) / 2;
+                    centres.push(middle - middle.rem_euclid(rules.grid));
+                }
+                for cx in centres {
+                    for cont in contact_column(rules, cx, y0, y1)? {
+                        cell.add_net(LayerKind::Cont, cont, net);
+                    }
                 }
             }
         }
@@ -97,4 +123,48 @@ impl Template {
         );
         Ok(cell)
     }
+}
+
+/// Pieces of the middle tap strip, as x ranges, for a cell `width` wide whose gates cross
+/// the middle rail at `crossings`. Each crossing clears Gat.d on both sides of the gate.
+/// A piece that would be too short to hold a contact and meet Act.d is dropped, so
+/// crossings close together share one gap and a gap near a side edge runs to the edge.
+/// The strip must keep at least one piece.
+pub fn middle_taps(
+    name: &str,
+    width: i64,
+    crossings: &[i64],
+    rules: &RuleSet,
+) -> Result<Vec<(i64, i64)>, GeomError> {
+    let half_gap = rules.poly_width / 2 + rules.poly_to_activ;
+    let height = NTAP.1 - NTAP.0;
+    let by_area = (rules.activ_area + height - 1) / height;
+    let by_contact = rules.cont_size + 2 * rules.activ_over_cont;
+    let shortest = by_area.max(by_contact);
+    let shortest = (shortest + rules.grid - 1) / rules.grid * rules.grid;
+
+    let mut sorted = crossings.to_vec();
+    sorted.sort_unstable();
+    let mut pieces = Vec::new();
+    let mut start = 0;
+    for x in sorted {
+        if x - half_gap < 0 || x + half_gap > width {
+            return Err(GeomError(format!(
+                "{name}: a gate crossing the middle rail at x = {x} nm leaves the cell"
+            )));
+        }
+        if x - half_gap - start >= shortest {
+            pieces.push((start, x - half_gap));
+        }
+        start = start.max(x + half_gap);
+    }
+    if width - start >= shortest {
+        pieces.push((start, width));
+    }
+    if pieces.is_empty() {
+        return Err(GeomError(format!(
+            "{name}: the middle tap strip keeps no piece long enough for a contact"
+        )));
+    }
+    Ok(pieces)
 }

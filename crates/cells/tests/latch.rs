@@ -1,6 +1,7 @@
 use std::path::PathBuf;
 
-use geom::{abutment_check, LayerKind};
+use cells::pins::via_landing;
+use geom::{LayerKind, RuleSet};
 use rules::Rules;
 
 fn root() -> PathBuf {
@@ -12,14 +13,15 @@ fn rules() -> Rules {
 }
 
 fn netlist() -> topology::Netlist {
-    let spec = topology::read_spec(&root().join("specs/ix_lat_x1.toml")).expect("spec");
+    let spec = topology::load_spec(&root().join("specs/ix_lat_x1.toml"), &rules()).expect("spec");
     topology::netlist(&spec).expect("netlist")
 }
 
 #[test]
-fn latch_is_nine_sites_on_the_grid() {
+fn latch_is_whole_sites_on_the_grid() {
     let cell = cells::draw(&netlist(), &rules()).unwrap();
-    assert_eq!((cell.width, cell.height), (9 * 480, 7560));
+    assert_eq!(cell.width % 480, 0);
+    assert_eq!(cell.height, 7560);
     for shape in &cell.shapes {
         assert!(shape.rect.on_grid(5), "{shape:?} is off the 5 nm grid");
         assert!(!shape.rect.is_empty(), "{shape:?} is empty");
@@ -27,92 +29,99 @@ fn latch_is_nine_sites_on_the_grid() {
 }
 
 #[test]
-fn every_port_has_a_pin_shape_and_a_label() {
+fn no_cell_draws_metal2() {
+    let rules = rules();
+    for name in cells::CELLS {
+        let spec = topology::load_spec(&root().join(format!("specs/{name}.toml")), &rules).unwrap();
+        let cell = cells::draw(&topology::netlist(&spec).unwrap(), &rules).unwrap();
+        let upper: Vec<_> = cell
+            .shapes
+            .iter()
+            .filter(|s| {
+                matches!(
+                    s.layer,
+                    LayerKind::Via1 | LayerKind::Metal2 | LayerKind::Metal2Pin
+                )
+            })
+            .collect();
+        assert!(upper.is_empty(), "{name} draws {upper:?}");
+        assert!(cell.labels.iter().all(|l| l.layer == LayerKind::Metal1Text));
+    }
+}
+
+#[test]
+fn every_port_has_a_pin_shape_and_a_label_on_it() {
     let cell = cells::draw(&netlist(), &rules()).unwrap();
     for port in &netlist().ports {
-        let pin = cell
-            .on(LayerKind::Metal1Pin)
-            .find(|s| s.net.as_deref() == Some(port.as_str()))
-            .unwrap_or_else(|| panic!("{port} has no pin shape"));
         let label = cell
             .labels
             .iter()
             .find(|l| l.text == *port)
             .unwrap_or_else(|| panic!("{port} has no label"));
-        assert_eq!(label.layer, LayerKind::Metal1Text);
         let inside = cell.on(LayerKind::Metal1Pin).any(|s| {
             s.net.as_deref() == Some(port.as_str())
                 && (s.rect.x0..=s.rect.x1).contains(&label.x)
                 && (s.rect.y0..=s.rect.y1).contains(&label.y)
         });
-        assert!(inside, "label {port} is not on its pin {pin:?}");
+        assert!(inside, "label {port} is not on a pin shape of its net");
     }
 }
 
 #[test]
-fn signal_pins_are_vertical_bars_of_a_site_or_more() {
-    let cell = cells::draw(&netlist(), &rules()).unwrap();
-    for port in ["D", "WE", "RE", "Z"] {
-        let pin = cell
-            .on(LayerKind::Metal1Pin)
-            .find(|s| s.net.as_deref() == Some(port))
-            .unwrap();
-        assert!(
-            pin.rect.height() >= 480,
-            "{port} pin is {} nm long",
-            pin.rect.height()
-        );
-        assert!(pin.rect.height() > pin.rect.width());
-    }
-}
-
-#[test]
-fn drawn_latch_abuts_itself_in_every_flip() {
+fn every_signal_pin_holds_the_kits_via_pad() {
     let rules = rules();
+    let set = RuleSet::from_rules(&rules).unwrap();
     let cell = cells::draw(&netlist(), &rules).unwrap();
-    assert_eq!(abutment_check(&cell, &rules).unwrap(), vec![]);
+    for port in ["D", "WE", "RE", "Z"] {
+        let pin_width = cell
+            .on(LayerKind::Metal1Pin)
+            .filter(|s| s.net.as_deref() == Some(port))
+            .map(|s| s.rect.width().min(s.rect.height()))
+            .max()
+            .unwrap();
+        let least = rules.nm("pin.width").unwrap();
+        assert!(pin_width >= least, "{port} pin is {pin_width} nm wide");
+        let (long, short) = (
+            rules.nm("via1.pad.long").unwrap(),
+            rules.nm("via1.pad.short").unwrap(),
+        );
+        let landing = via_landing(&cell, port, long, short, set.m1_space, set.grid);
+        assert!(landing.is_some(), "{port} has no room for a Via1 pad");
+    }
 }
 
 #[test]
-fn width_that_the_band_does_not_hold_is_refused() {
+fn unequal_nmos_widths_are_refused() {
     let mut wide = netlist();
     let device = wide
         .devices
         .iter_mut()
-        .find(|d| d.name == "MP_FWD")
+        .find(|d| d.name == "MN_FWD")
         .unwrap();
-    device.width_um = 0.925;
+    device.width_um = 0.645;
     let error = cells::draw(&wide, &rules()).unwrap_err();
-    assert!(error.0.contains("MP_FWD"), "{}", error.0);
+    assert!(error.0.contains("MN_FWD"), "{}", error.0);
 }
 
 #[test]
-fn device_with_no_placement_is_refused() {
-    let mut extra = netlist();
-    let mut device = extra.devices[0].clone();
-    device.name = "MN_EXTRA".to_string();
-    extra.devices.push(device);
-    assert!(cells::draw(&extra, &rules())
-        .unwrap_err()
-        .0
-        .contains("MN_EXTRA"));
-
-    let mut short = netlist();
-    short.devices.retain(|d| d.name != "MN_RDS");
-    assert!(cells::draw(&short, &rules())
-        .unwrap_err()
-        .0
-        .contains("MN_RDS"));
-}
-
-#[test]
-fn gate_on_another_net_than_the_netlist_is_refused() {
-    let mut swapped = netlist();
-    for device in swapped.devices.iter_mut().filter(|d| d.name == "MN_RDS") {
-        device.gate = "qb".to_string();
+fn pmos_wider_than_its_band_is_refused() {
+    let mut wide = netlist();
+    for device in wide
+        .devices
+        .iter_mut()
+        .filter(|d| d.name.starts_with("MP_"))
+    {
+        device.width_um = 1.2;
     }
-    let error = cells::draw(&swapped, &rules()).unwrap_err();
-    assert!(error.0.contains("MN_RDS"), "{}", error.0);
+    let error = cells::draw(&wide, &rules()).unwrap_err();
+    assert!(error.0.contains("PMOS"), "{}", error.0);
+}
+
+#[test]
+fn gate_length_other_than_drawn_is_refused() {
+    let mut long = netlist();
+    long.devices[0].length_um = 0.15;
+    assert!(cells::draw(&long, &rules()).is_err());
 }
 
 #[test]

@@ -82,3 +82,49 @@ fn template_edges_are_those_of_the_kit_inverter() {
         "one NWell shape, mirrored about the middle rail"
     );
 }
+
+fn rule_set() -> geom::RuleSet {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let rules = rules::Rules::load(&root.join(rules::TABLE_PATH)).unwrap();
+    geom::RuleSet::from_rules(&rules).unwrap()
+}
+
+// Gat.a 0.13 and Gat.d 0.07 give a gap of 135 nm each side of a crossing; Act.d over a
+// 300 nm strip and a contact with Cnt.c give a shortest piece of 410 nm.
+#[test]
+fn middle_strip_is_cut_around_each_crossing() {
+    let r = rule_set();
+    let pieces = cells::template::middle_taps("c", 4320, &[1000, 3000], &r).unwrap();
+    assert_eq!(pieces, vec![(0, 865), (1135, 2865), (3135, 4320)]);
+}
+
+#[test]
+fn piece_of_the_shortest_length_stays_and_one_step_shorter_goes() {
+    let r = rule_set();
+    let kept = cells::template::middle_taps("c", 4320, &[1000, 1000 + 270 + 410], &r).unwrap();
+    assert!(kept.contains(&(1135, 1545)), "{kept:?}");
+    let merged = cells::template::middle_taps("c", 4320, &[1000, 1000 + 270 + 405], &r).unwrap();
+    assert!(
+        merged.iter().all(|&(x0, x1)| x1 <= 865 || x0 >= 1675),
+        "{merged:?}"
+    );
+    // the order of the crossings does not matter
+    let reversed = cells::template::middle_taps("c", 4320, &[1000 + 270 + 405, 1000], &r).unwrap();
+    assert_eq!(merged, reversed);
+}
+
+#[test]
+fn gap_near_a_side_edge_runs_to_the_edge() {
+    let r = rule_set();
+    let pieces = cells::template::middle_taps("c", 4320, &[4320 - 135 - 405], &r).unwrap();
+    assert_eq!(pieces, vec![(0, 4320 - 135 - 405 - 135)]);
+    let pieces = cells::template::middle_taps("c", 4320, &[4320 - 135 - 410], &r).unwrap();
+    assert_eq!(pieces.last(), Some(&(4320 - 410, 4320)));
+}
+
+#[test]
+fn crossing_outside_the_cell_or_no_piece_left_fails() {
+    let r = rule_set();
+    assert!(cells::template::middle_taps("c", 4320, &[100], &r).is_err());
+    assert!(cells::template::middle_taps("c", 960, &[480], &r).is_err());
+}

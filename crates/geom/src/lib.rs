@@ -1,10 +1,12 @@
 mod abut;
+mod antenna;
 mod build;
 mod cell;
 mod gds;
 mod rect;
 
 pub use abut::{abutment_check, AbutmentFault, Flip};
+pub use antenna::{antenna_areas, AntennaArea};
 pub use build::{contact_column, poly_contact, via1, RuleSet, Via};
 pub use cell::{Cell, Label, LayerKind, LayerMap, Shape};
 pub use gds::{read_gds_boxes, to_library, write_gds, GdsBoxes};

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use cells::{Template, CELLS, SITE_NAME};
-use geom::{write_gds, LayerMap};
+use geom::{antenna_areas, write_gds, LayerMap};
 use rules::Rules;
 use views::{cell_lef, site_lef, Direction, PinSpec, PinUse, SiteSpec};
 
@@ -65,7 +65,7 @@ fn load_rules() -> Result<Rules, String> {
 
 fn netlist(cell: &str) -> Result<topology::Netlist, String> {
     let spec_path = PathBuf::from(format!("specs/{cell}.toml"));
-    let spec = topology::read_spec(&spec_path).map_err(|e| e.to_string())?;
+    let spec = topology::load_spec(&spec_path, &load_rules()?).map_err(|e| e.to_string())?;
     if spec.cell != cell {
         return Err(format!(
             "{}: cell is {}, not {cell}",
@@ -141,16 +141,26 @@ fn gds(cell: &str) -> Result<(), String> {
 
 fn lef(cell: &str, to: &Path) -> Result<(), String> {
     let (drawn, netlist, rules) = draw(cell)?;
-    let template = Template::from_rules(&rules).map_err(|e| e.to_string())?;
-    let site = SiteSpec::new(SITE_NAME, template.site_width, template.height());
-    let text = cell_lef(
-        &drawn,
-        &pins(&netlist)?,
-        &site,
-        &format!("ixbank lef {cell}"),
-    )
-    .map_err(|e| e.to_string())?;
+    let text = lef_text(&drawn, &netlist, &rules)?;
     write(&to.join(format!("lef/{cell}.lef")), &text)
+}
+
+fn lef_text(
+    drawn: &geom::Cell,
+    netlist: &topology::Netlist,
+    rules: &Rules,
+) -> Result<String, String> {
+    let template = Template::from_rules(rules).map_err(|e| e.to_string())?;
+    let site = SiteSpec::new(SITE_NAME, template.site_width, template.height());
+    let antenna = antenna_areas(drawn).map_err(|e| e.to_string())?;
+    cell_lef(
+        drawn,
+        &pins(netlist)?,
+        &antenna,
+        &site,
+        &format!("ixbank lef {}", drawn.name),
+    )
+    .map_err(|e| e.to_string())
 }
 
 fn site(to: &Path) -> Result<(), String> {
@@ -218,6 +228,71 @@ fn main() -> ExitCode {
         Err(message) => {
             eprintln!("ixbank: {message}");
             ExitCode::FAILURE
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+    }
+
+    fn latch_lef() -> String {
+        let rules = Rules::load(&root().join(rules::TABLE_PATH)).unwrap();
+        let spec = topology::load_spec(&root().join("specs/ix_lat_x1.toml"), &rules).unwrap();
+        let netlist = topology::netlist(&spec).unwrap();
+        let drawn = cells::draw(&netlist, &rules).unwrap();
+        lef_text(&drawn, &netlist, &rules).unwrap()
+    }
+
+    fn antenna_lines(text: &str, pin: &str) -> Vec<String> {
+        let header = format!("    PIN {pin}");
+        text.lines()
+            .skip_while(|l| *l != header)
+            .take_while(|l| l.trim() != "PORT")
+            .filter(|l| l.trim_start().starts_with("ANTENNA"))
+            .map(|l| l.trim().to_string())
+            .collect()
+    }
+
+    fn gate_area(text: &str, pin: &str) -> f64 {
+        let lines = antenna_lines(text, pin);
+        assert_eq!(lines.len(), 2, "{pin}: {lines:?}");
+        assert_eq!(lines[0], "ANTENNAMODEL OXIDE1 ;", "{pin}");
+        let words: Vec<&str> = lines[1].split_whitespace().collect();
+        assert_eq!(words[0], "ANTENNAGATEAREA", "{pin}");
+        assert_eq!(words[2..], ["LAYER", "Metal1", ";"], "{pin}");
+        words[1].parse().unwrap()
+    }
+
+    // Gate length 0.13 um times the width of every device in cdl/ix_lat_x1.cdl gated by
+    // the pin: WE gates MN_WEN and MN_TG (0.64 um) and MP_WEN and MP_FBC (0.92 um), RE
+    // gates MN_REN and MN_RDS (0.64 um) and MP_REN (0.92 um).
+    #[test]
+    fn latch_gate_areas_match_the_netlist() {
+        let text = latch_lef();
+        let we = 0.13 * (0.64 + 0.64 + 0.92 + 0.92);
+        let re = 0.13 * (0.64 + 0.64 + 0.92);
+        assert!((gate_area(&text, "WE") - we).abs() < 1e-9, "{we}");
+        assert!((gate_area(&text, "RE") - re).abs() < 1e-9, "{re}");
+    }
+
+    // D reaches only the sources of the transmission gate and Z only drains, so each
+    // carries a diffusion area and no gate area.
+    #[test]
+    fn latch_diffusion_pins_have_no_gate_area() {
+        let text = latch_lef();
+        for pin in ["D", "Z"] {
+            let lines = antenna_lines(&text, pin);
+            assert_eq!(lines.len(), 1, "{pin}: {lines:?}");
+            assert!(lines[0].starts_with("ANTENNADIFFAREA "), "{pin}: {lines:?}");
+            assert!(lines[0].ends_with(" LAYER Metal1 ;"), "{pin}: {lines:?}");
+        }
+        for pin in ["VDD", "VSS"] {
+            assert!(antenna_lines(&text, pin).is_empty(), "{pin}");
         }
     }
 }

@@ -10,7 +10,8 @@ pub(crate) const JSON_FILE: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2
 pub(crate) const DECK_FILE: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc";
 pub(crate) const MAP_FILE: &str = "libs.tech/klayout/tech/sg13g2.map";
 pub(crate) const LYP_FILE: &str = "libs.tech/klayout/tech/sg13g2.lyp";
-pub(crate) const LEF_FILE: &str = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+pub(crate) const STDCELL_LEF_FILE: &str = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+pub(crate) const TECH_LEF_FILE: &str = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
 
 pub(crate) enum Source {
     Json(&'static str),
@@ -96,7 +97,13 @@ pub(crate) const LYP_LAYERS: &[(&str, &str)] = &[
 pub(crate) const SITE: &str = "CoreSite";
 pub(crate) const RAIL_CELL: &str = "sg13g2_inv_1";
 pub(crate) const RAIL_PIN: &str = "VDD";
-pub(crate) const TEMPLATE_NAMES: &[&str] = &["rail.width", "row.height", "site.width"];
+pub(crate) const PIN_PIN: &str = "Y";
+pub(crate) const TEMPLATE_NAMES: &[&str] = &["pin.width", "rail.width", "row.height", "site.width"];
+
+// VIA1 PAD SOURCES
+pub(crate) const PAD_VIA: &str = "Via1_XX";
+pub(crate) const PAD_LAYER: &str = "Metal1";
+pub(crate) const PAD_NAMES: [&str; 2] = ["via1.pad.long", "via1.pad.short"];
 
 fn fail(file: &str, message: impl Display) -> RulesError {
     RulesError(format!("{file}: {message}"))
@@ -175,6 +182,7 @@ pub(crate) fn read_rules(kit_root: &Path) -> Result<BTreeMap<String, RuleEntry>,
         };
         rules.insert(name.to_string(), entry(value, file, key)?);
     }
+    rules.extend(read_via_pad(kit_root)?);
     Ok(rules)
 }
 
@@ -459,33 +467,42 @@ pub(crate) fn check_layer_files(kit_root: &Path) -> Result<usize, RulesError> {
     compare_map_lyp(&map, &lyp)
 }
 
-// STDCELL LEF
-fn lef_block<'a>(lines: &[&'a str], kind: &str, name: &str) -> Result<Vec<&'a str>, RulesError> {
-    let tokens = |line: &str| {
-        line.split_whitespace()
-            .map(str::to_string)
-            .collect::<Vec<_>>()
-    };
-    let header = vec![kind.to_string(), name.to_string()];
-    let footer = vec!["END".to_string(), name.to_string()];
+// LEF BLOCKS
+fn words(line: &str) -> Vec<&str> {
+    line.split_whitespace().collect()
+}
 
-    let starts: Vec<usize> = (0..lines.len())
-        .filter(|&at| tokens(lines[at]) == header)
-        .collect();
+// The keyword is matched in any case (the tech LEF writes Via), the name
+// exactly, and a via may be marked DEFAULT.
+fn lef_block<'a>(
+    lines: &[&'a str],
+    file: &str,
+    kind: &str,
+    name: &str,
+) -> Result<Vec<&'a str>, RulesError> {
+    let header = |line: &str| match words(line).as_slice() {
+        [keyword, found] | [keyword, found, "DEFAULT"] => {
+            keyword.eq_ignore_ascii_case(kind) && *found == name
+        }
+        _ => false,
+    };
+    let footer = |line: &str| words(line) == ["END", name];
+
+    let starts: Vec<usize> = (0..lines.len()).filter(|&at| header(lines[at])).collect();
     let start = match starts.as_slice() {
         [start] => *start,
-        [] => return Err(fail(LEF_FILE, format!("{kind} {name} is missing"))),
+        [] => return Err(fail(file, format!("{kind} {name} is missing"))),
         _ => {
             return Err(fail(
-                LEF_FILE,
+                file,
                 format!("{kind} {name} appears {} times", starts.len()),
             ))
         }
     };
     let length = lines[start + 1..]
         .iter()
-        .position(|line| tokens(line) == footer)
-        .ok_or_else(|| fail(LEF_FILE, format!("{kind} {name} has no END {name}")))?;
+        .position(|line| footer(line))
+        .ok_or_else(|| fail(file, format!("{kind} {name} has no END {name}")))?;
     Ok(lines[start + 1..start + 1 + length].to_vec())
 }
 
@@ -493,21 +510,21 @@ fn lef_size(lines: &[&str], owner: &str) -> Result<(i64, i64), RulesError> {
     let sizes: Vec<&str> = lines
         .iter()
         .copied()
-        .filter(|line| line.split_whitespace().next() == Some("SIZE"))
+        .filter(|line| words(line).first() == Some(&"SIZE"))
         .collect();
     let [line] = sizes.as_slice() else {
         return Err(fail(
-            LEF_FILE,
+            STDCELL_LEF_FILE,
             format!("{owner} needs exactly one SIZE, found {}", sizes.len()),
         ));
     };
     let garbled = || {
         fail(
-            LEF_FILE,
+            STDCELL_LEF_FILE,
             format!("{owner} has a garbled SIZE: {}", line.trim()),
         )
     };
-    let fields: Vec<&str> = line.split_whitespace().collect();
+    let fields = words(line);
     let ["SIZE", width, "BY", height, ";"] = fields.as_slice() else {
         return Err(garbled());
     };
@@ -517,48 +534,56 @@ fn lef_size(lines: &[&str], owner: &str) -> Result<(i64, i64), RulesError> {
     ))
 }
 
+// RECT x1 y1 x2 y2 ; in nm, with the text of the line up to the semicolon
+fn lef_rect(line: &str, file: &str, owner: &str) -> Result<([i64; 4], String), RulesError> {
+    let line = line.trim();
+    let garbled = || fail(file, format!("{owner} has a garbled RECT: {line}"));
+    let fields = words(line);
+    let ["RECT", x1, y1, x2, y2, ";"] = fields.as_slice() else {
+        return Err(garbled());
+    };
+    let corners = [x1, y1, x2, y2].map(|field| decimal_nm(field));
+    let [Some(x1), Some(y1), Some(x2), Some(y2)] = corners else {
+        return Err(garbled());
+    };
+    Ok(([x1, y1, x2, y2], fields[..5].join(" ")))
+}
+
+// STDCELL LEF
 pub(crate) fn read_template(kit_root: &Path) -> Result<BTreeMap<String, RuleEntry>, RulesError> {
-    let text = read(kit_root, LEF_FILE)?;
+    let text = read(kit_root, STDCELL_LEF_FILE)?;
     let lines: Vec<&str> = text.lines().collect();
 
-    let site = lef_block(&lines, "SITE", SITE)?;
+    let site = lef_block(&lines, STDCELL_LEF_FILE, "SITE", SITE)?;
     let (site_width, row_height) = lef_size(&site, &format!("SITE {SITE}"))?;
 
-    let cell = lef_block(&lines, "MACRO", RAIL_CELL)?;
+    let cell = lef_block(&lines, STDCELL_LEF_FILE, "MACRO", RAIL_CELL)?;
     let (cell_width, _) = lef_size(&cell, &format!("MACRO {RAIL_CELL}"))?;
-    let pin = lef_block(&cell, "PIN", RAIL_PIN)?;
+    let pin = lef_block(&cell, STDCELL_LEF_FILE, "PIN", RAIL_PIN)?;
 
     // rail across the cell, centered on the row edge
     let owner = format!("MACRO {RAIL_CELL} PIN {RAIL_PIN}");
     let mut rails = Vec::new();
-    for line in pin.iter().map(|line| line.trim()) {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.first() != Some(&"RECT") {
+    for line in pin {
+        if words(line).first() != Some(&"RECT") {
             continue;
         }
-        let garbled = || fail(LEF_FILE, format!("{owner} has a garbled RECT: {line}"));
-        let ["RECT", x1, y1, x2, y2, ";"] = fields.as_slice() else {
-            return Err(garbled());
-        };
-        let corners = [x1, y1, x2, y2].map(|field| decimal_nm(field));
-        let [Some(x1), Some(y1), Some(x2), Some(y2)] = corners else {
-            return Err(garbled());
-        };
+        let ([x1, y1, x2, y2], rect) = lef_rect(line, STDCELL_LEF_FILE, &owner)?;
         if x1 == 0 && x2 == cell_width && y1 + y2 == 2 * row_height && y2 > y1 {
-            rails.push((y2 - y1, fields[..5].join(" ")));
+            rails.push((y2 - y1, rect));
         }
     }
     let (rail_width, rect) = match rails.as_slice() {
         [rail] => rail.clone(),
         [] => {
             return Err(fail(
-                LEF_FILE,
+                STDCELL_LEF_FILE,
                 format!("{owner} has no RECT across the cell on the row edge"),
             ))
         }
         _ => {
             return Err(fail(
-                LEF_FILE,
+                STDCELL_LEF_FILE,
                 format!(
                     "{owner} has {} RECTs across the cell on the row edge",
                     rails.len()
@@ -567,19 +592,130 @@ pub(crate) fn read_template(kit_root: &Path) -> Result<BTreeMap<String, RuleEntr
         }
     };
 
-    let um = |nm: i64| nm as f64 / 1000.0;
+    // narrowest signal pin: the inverter's output bar
+    let pin_owner = format!("MACRO {RAIL_CELL} PIN {PIN_PIN}");
+    let output = lef_block(&cell, STDCELL_LEF_FILE, "PIN", PIN_PIN)?;
+    let bars: Vec<&str> = output
+        .iter()
+        .copied()
+        .filter(|line| words(line).first() == Some(&"RECT"))
+        .collect();
+    let [bar] = bars.as_slice() else {
+        return Err(fail(
+            STDCELL_LEF_FILE,
+            format!("{pin_owner} has {} RECTs, not one", bars.len()),
+        ));
+    };
+    let ([x1, y1, x2, y2], bar_rect) = lef_rect(bar, STDCELL_LEF_FILE, &pin_owner)?;
+    let pin_width = (x2 - x1).min(y2 - y1);
+    if pin_width <= 0 {
+        return Err(fail(
+            STDCELL_LEF_FILE,
+            format!("{pin_owner} has an empty RECT: {bar_rect}"),
+        ));
+    }
+
     let mut template = BTreeMap::new();
     template.insert(
+        "pin.width".to_string(),
+        entry(
+            um(pin_width),
+            STDCELL_LEF_FILE,
+            &format!("{pin_owner} {bar_rect}"),
+        )?,
+    );
+    template.insert(
         "site.width".to_string(),
-        entry(um(site_width), LEF_FILE, &format!("SITE {SITE} SIZE"))?,
+        entry(
+            um(site_width),
+            STDCELL_LEF_FILE,
+            &format!("SITE {SITE} SIZE"),
+        )?,
     );
     template.insert(
         "row.height".to_string(),
-        entry(um(row_height), LEF_FILE, &format!("SITE {SITE} SIZE BY"))?,
+        entry(
+            um(row_height),
+            STDCELL_LEF_FILE,
+            &format!("SITE {SITE} SIZE BY"),
+        )?,
     );
     template.insert(
         "rail.width".to_string(),
-        entry(um(rail_width), LEF_FILE, &format!("{owner} {rect}"))?,
+        entry(um(rail_width), STDCELL_LEF_FILE, &format!("{owner} {rect}"))?,
     );
     Ok(template)
+}
+
+fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
+// TECH LEF VIA1 PAD
+pub(crate) fn read_via_pad(kit_root: &Path) -> Result<BTreeMap<String, RuleEntry>, RulesError> {
+    via_pad(&read(kit_root, TECH_LEF_FILE)?)
+}
+
+// The pad is the one RECT between LAYER Metal1 and the next LAYER of the
+// via. Its longer side is via1.pad.long, whichever axis it lies on.
+pub(crate) fn via_pad(text: &str) -> Result<BTreeMap<String, RuleEntry>, RulesError> {
+    let lines: Vec<&str> = text.lines().collect();
+    let via = lef_block(&lines, TECH_LEF_FILE, "Via", PAD_VIA)?;
+    let owner = format!("Via {PAD_VIA} LAYER {PAD_LAYER}");
+
+    let is_layer = |line: &str| {
+        words(line)
+            .first()
+            .is_some_and(|word| word.eq_ignore_ascii_case("LAYER"))
+    };
+    let starts: Vec<usize> = (0..via.len())
+        .filter(|&at| words(via[at]) == ["LAYER", PAD_LAYER, ";"])
+        .collect();
+    let start = match starts.as_slice() {
+        [start] => *start,
+        [] => return Err(fail(TECH_LEF_FILE, format!("{owner} is missing"))),
+        _ => {
+            return Err(fail(
+                TECH_LEF_FILE,
+                format!("{owner} appears {} times", starts.len()),
+            ))
+        }
+    };
+    let rects: Vec<&str> = via[start + 1..]
+        .iter()
+        .copied()
+        .take_while(|line| !is_layer(line))
+        .filter(|line| words(line).first() == Some(&"RECT"))
+        .collect();
+    let line = match rects.as_slice() {
+        [line] => *line,
+        [] => return Err(fail(TECH_LEF_FILE, format!("{owner} has no RECT"))),
+        _ => {
+            return Err(fail(
+                TECH_LEF_FILE,
+                format!("{owner} has {} RECTs", rects.len()),
+            ))
+        }
+    };
+
+    let ([x1, y1, x2, y2], rect) = lef_rect(line, TECH_LEF_FILE, &owner)?;
+    if x2 <= x1 || y2 <= y1 {
+        return Err(fail(
+            TECH_LEF_FILE,
+            format!("{owner} has an empty RECT: {}", line.trim()),
+        ));
+    }
+    let (width, height) = (x2 - x1, y2 - y1);
+    let key = format!("{owner} {rect}");
+    let [long_name, short_name] = PAD_NAMES;
+    let mut pad = BTreeMap::new();
+    pad.insert(
+        long_name.to_string(),
+        entry(um(width.max(height)), TECH_LEF_FILE, &key)?,
+    );
+    pad.insert(
+        short_name.to_string(),
+        entry(um(width.min(height)), TECH_LEF_FILE, &key)?,
+    );
+    Ok(pad)
 }

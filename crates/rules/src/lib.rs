@@ -73,7 +73,10 @@ impl Rules {
         let rules: Rules = toml::from_str(&text).map_err(|err| fail(err.to_string()))?;
 
         // stale or hand-edited tables
-        let rule_names = kit::RULES.iter().map(|(name, _)| *name);
+        let rule_names = kit::RULES
+            .iter()
+            .map(|(name, _)| *name)
+            .chain(kit::PAD_NAMES);
         let layer_names = kit::MAP_LAYERS
             .iter()
             .map(|(name, _, _)| *name)

@@ -5,7 +5,7 @@ pub mod spec;
 
 pub use cdl::write_cdl;
 pub use netlist::{Device, Direction, Netlist, Polarity, TopologyError};
-pub use spec::{parse_spec, read_spec, Devices, Kind, KindLimits, Spec, SpecError, KINDS};
+pub use spec::{load_spec, parse_spec, Devices, Kind, KindLimits, Spec, SpecError, KINDS};
 
 pub fn netlist(spec: &Spec) -> Result<Netlist, TopologyError> {
     match spec.kind {

@@ -1,6 +1,7 @@
 use std::fmt;
 use std::path::Path;
 
+use rules::{RuleEntry, Rules};
 use toml::{Table, Value};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -72,9 +73,11 @@ impl fmt::Display for Kind {
 
 pub const ROM_WORDS: usize = 8;
 pub const MUX_WIDTH: i64 = 4;
-pub const MIN_WIDTH_UM: f64 = 0.15; // Act.a
-pub const MIN_LENGTH_UM: f64 = 0.13; // Gat.a
-pub const GRID_UM: f64 = 0.005;
+
+// RULES TABLE NAMES
+pub const WIDTH_RULE: &str = "Act.a";
+pub const LENGTH_RULE: &str = "Gat.a";
+pub const GRID_RULE: &str = "grid";
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Devices {
@@ -133,14 +136,14 @@ impl std::error::Error for SpecError {}
 const TOP_KEYS: [&str; 6] = ["cell", "kind", "load_ff", "data", "mux_width", "devices"];
 const DEVICE_KEYS: [&str; 3] = ["length", "nmos_width", "pmos_width"];
 
-pub fn read_spec(path: &Path) -> Result<Spec, SpecError> {
+pub fn load_spec(path: &Path, rules: &Rules) -> Result<Spec, SpecError> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path)
         .map_err(|error| SpecError::whole(&file, format!("cannot read: {error}")))?;
-    parse_spec(&text, &file)
+    parse_spec(&text, &file, rules)
 }
 
-pub fn parse_spec(text: &str, file_name: &str) -> Result<Spec, SpecError> {
+pub fn parse_spec(text: &str, file_name: &str, rules: &Rules) -> Result<Spec, SpecError> {
     let file = file_name;
     let table: Table = text
         .parse()
@@ -212,6 +215,13 @@ pub fn parse_spec(text: &str, file_name: &str) -> Result<Spec, SpecError> {
     };
 
     let mux_width = match (kind, table.get("mux_width")) {
+        (Kind::Rdmux4, None) => {
+            return Err(SpecError::at(
+                file,
+                "mux_width",
+                format!("missing key, kind {kind} needs a read-mux width"),
+            ))
+        }
         (Kind::Rdmux4, Some(Value::Integer(MUX_WIDTH))) => Some(MUX_WIDTH as u32),
         (Kind::Rdmux4, Some(other)) => {
             return Err(SpecError::at(
@@ -245,9 +255,10 @@ pub fn parse_spec(text: &str, file_name: &str) -> Result<Spec, SpecError> {
             ));
         }
     }
-    let length_um = device_size(devices, "length", MIN_LENGTH_UM, file)?;
-    let nmos_width_um = device_size(devices, "nmos_width", MIN_WIDTH_UM, file)?;
-    let pmos_width_um = device_size(devices, "pmos_width", MIN_WIDTH_UM, file)?;
+    let sizes = SizeRules { rules, file };
+    let length_um = sizes.size(devices, "length", LENGTH_RULE)?;
+    let nmos_width_um = sizes.size(devices, "nmos_width", WIDTH_RULE)?;
+    let pmos_width_um = sizes.size(devices, "pmos_width", WIDTH_RULE)?;
 
     Ok(Spec {
         file: file.to_string(),
@@ -314,30 +325,76 @@ fn rom_word(value: &Value, file: &str) -> Result<String, SpecError> {
     Ok(word.clone())
 }
 
-fn device_size(devices: &Table, key: &str, minimum_um: f64, file: &str) -> Result<f64, SpecError> {
-    let full_key = format!("devices.{key}");
-    let size = required_number(devices, key, &full_key, file)?;
-    if !size.is_finite() || size <= 0.0 {
-        return Err(SpecError::at(
-            file,
-            &full_key,
-            format!("{size} um is not a finite positive size"),
-        ));
+struct SizeRules<'a> {
+    rules: &'a Rules,
+    file: &'a str,
+}
+
+impl SizeRules<'_> {
+    // A rule that is not a length would let every size pass, so it stops the read.
+    fn rule(&self, name: &str, key: &str) -> Result<&RuleEntry, SpecError> {
+        let entry = self.rules.rules.get(name).ok_or_else(|| {
+            SpecError::at(self.file, key, format!("the rules table has no {name}"))
+        })?;
+        if !entry.value.is_finite() || entry.value < 0.0 {
+            return Err(SpecError::at(
+                self.file,
+                key,
+                format!(
+                    "rule {name} is {} um ({} key {}), which is not a length",
+                    entry.value, entry.file, entry.key
+                ),
+            ));
+        }
+        Ok(entry)
     }
-    let steps = size / GRID_UM;
-    if (steps - steps.round()).abs() > 1e-6 {
-        return Err(SpecError::at(
-            file,
-            &full_key,
-            format!("{size} um is off the 5 nm grid"),
-        ));
+
+    fn size(&self, devices: &Table, key: &str, minimum_rule: &str) -> Result<f64, SpecError> {
+        let file = self.file;
+        let full_key = format!("devices.{key}");
+        let size = required_number(devices, key, &full_key, file)?;
+        if !size.is_finite() || size <= 0.0 {
+            return Err(SpecError::at(
+                file,
+                &full_key,
+                format!("{size} um is not a finite positive size"),
+            ));
+        }
+
+        let grid = self.rule(GRID_RULE, &full_key)?;
+        if grid.value == 0.0 {
+            return Err(SpecError::at(
+                file,
+                &full_key,
+                format!(
+                    "rule {GRID_RULE} is {} um ({} key {}), which is no grid",
+                    grid.value, grid.file, grid.key
+                ),
+            ));
+        }
+        let steps = size / grid.value;
+        if (steps - steps.round()).abs() > 1e-6 {
+            return Err(SpecError::at(
+                file,
+                &full_key,
+                format!(
+                    "{size} um is off the {} um grid ({} key {})",
+                    grid.value, grid.file, grid.key
+                ),
+            ));
+        }
+
+        let minimum = self.rule(minimum_rule, &full_key)?;
+        if size < minimum.value - 1e-9 {
+            return Err(SpecError::at(
+                file,
+                &full_key,
+                format!(
+                    "{size} um is below {minimum_rule} = {} um ({} key {})",
+                    minimum.value, minimum.file, minimum.key
+                ),
+            ));
+        }
+        Ok(size)
     }
-    if size < minimum_um - 1e-9 {
-        return Err(SpecError::at(
-            file,
-            &full_key,
-            format!("{size} um is below the minimum of {minimum_um} um"),
-        ));
-    }
-    Ok(size)
 }

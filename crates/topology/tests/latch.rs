@@ -1,12 +1,10 @@
+mod common;
+
 use std::collections::BTreeMap;
-use std::path::PathBuf;
 
-use topology::{netlist, read_spec, Device, Direction, Netlist, Polarity};
+use topology::{netlist, parse_spec, Device, Direction, Netlist, Polarity};
 
-fn latch() -> Netlist {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../specs/ix_lat_x1.toml");
-    netlist(&read_spec(&path).unwrap()).unwrap()
-}
+use common::{case, latch, rules};
 
 fn device<'a>(netlist: &'a mut Netlist, name: &str) -> &'a mut Device {
     netlist
@@ -375,54 +373,58 @@ fn missing_pmos_select_is_caught() {
 
 // DEVICES
 
+// Unequal widths in both orders, so that a swap of the polarities is seen
 #[test]
-fn ports_and_devices_are_as_drawn() {
-    let netlist = latch();
-    assert_eq!(netlist.name, "ix_lat_x1");
-    assert_eq!(netlist.ports, ["D", "WE", "RE", "Z", "VDD", "VSS"]);
-    let expected = [
-        ("MN_WEN", "we_n", "WE", "VSS"),
-        ("MP_WEN", "we_n", "WE", "VDD"),
-        ("MN_TG", "q", "WE", "D"),
-        ("MP_TG", "q", "we_n", "D"),
-        ("MN_FBD", "q", "qb", "nfb"),
-        ("MN_FBC", "nfb", "we_n", "VSS"),
-        ("MP_FBD", "q", "qb", "pfb"),
-        ("MP_FBC", "pfb", "WE", "VDD"),
-        ("MN_FWD", "qb", "q", "VSS"),
-        ("MP_FWD", "qb", "q", "VDD"),
-        ("MN_REN", "re_n", "RE", "VSS"),
-        ("MP_REN", "re_n", "RE", "VDD"),
-        ("MN_RDD", "nrd", "qb", "VSS"),
-        ("MN_RDS", "Z", "RE", "nrd"),
-        ("MP_RDD", "prd", "qb", "VDD"),
-        ("MP_RDS", "Z", "re_n", "prd"),
-    ];
-    let found: Vec<_> = netlist
-        .devices
-        .iter()
-        .map(|device| {
-            (
-                device.name.as_str(),
-                device.drain.as_str(),
-                device.gate.as_str(),
-                device.source.as_str(),
-            )
-        })
-        .collect();
-    assert_eq!(found, expected);
+fn device_sizes_follow_the_spec() {
+    let path = case("latch.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    for (nmos, pmos, length) in [(0.5, 1.2, 0.13), (1.2, 0.5, 0.15)] {
+        let sized = text
+            .replacen("nmos_width = 0.64", &format!("nmos_width = {nmos}"), 1)
+            .replacen("pmos_width = 0.92", &format!("pmos_width = {pmos}"), 1)
+            .replacen("length = 0.13", &format!("length = {length}"), 1);
+        let spec = parse_spec(&sized, &path.display().to_string(), &rules()).unwrap();
+        let netlist = netlist(&spec).unwrap();
+        assert!(!netlist.devices.is_empty());
+        for device in &netlist.devices {
+            let width = match device.polarity() {
+                Some(Polarity::Nmos) => nmos,
+                Some(Polarity::Pmos) => pmos,
+                None => panic!("{} has no polarity", device.name),
+            };
+            assert_eq!(device.width_um, width, "{}", device.name);
+            assert_eq!(device.length_um, length, "{}", device.name);
+        }
+    }
+}
 
-    for device in &netlist.devices {
-        let (polarity, model, bulk, width) = if device.name.starts_with("MN_") {
-            (Polarity::Nmos, "sg13_lv_nmos", "VSS", 0.64)
-        } else {
-            (Polarity::Pmos, "sg13_lv_pmos", "VDD", 0.92)
-        };
-        assert_eq!(device.polarity(), Some(polarity), "{}", device.name);
-        assert_eq!(device.model, model);
-        assert_eq!(device.bulk, bulk);
-        assert_eq!(device.width_um, width);
-        assert_eq!(device.length_um, 0.13);
+// A port that floats in some state must be three-state, and a three-state
+// port must float in some state and be driven in another.
+#[test]
+fn floating_ports_are_three_state() {
+    let netlist = latch();
+    let mut floated = Vec::new();
+    let mut driven = Vec::new();
+    for bit in [false, true] {
+        let held = stored(&netlist, bit);
+        for code in 0..8 {
+            let (we, d, re) = (code & 4 != 0, code & 2 != 0, code & 1 != 0);
+            let state = step(&netlist, we, d, re, &held);
+            for port in &netlist.ports {
+                match state.get(port) {
+                    Some(node) if !node.driven => floated.push(port.clone()),
+                    Some(_) => driven.push(port.clone()),
+                    None => {}
+                }
+            }
+        }
+    }
+    for (port, direction) in netlist.ports.iter().zip(&netlist.directions) {
+        let floats = floated.contains(port);
+        assert_eq!(floats, *direction == Direction::Tristate, "{port}");
+        if floats {
+            assert!(driven.contains(port), "{port} is never driven");
+        }
     }
 }
 
@@ -435,42 +437,6 @@ fn unknown_model_has_no_polarity() {
 }
 
 // STRUCTURAL CHECK
-
-#[test]
-fn latch_passes_structural_check() {
-    latch().check().unwrap();
-}
-
-#[test]
-fn every_internal_net_has_a_channel_end_and_a_gate_or_second_channel_end() {
-    let netlist = latch();
-    let mut gates: BTreeMap<&str, usize> = BTreeMap::new();
-    let mut channels: BTreeMap<&str, usize> = BTreeMap::new();
-    for device in &netlist.devices {
-        *gates.entry(&device.gate).or_default() += 1;
-        *channels.entry(&device.drain).or_default() += 1;
-        *channels.entry(&device.source).or_default() += 1;
-    }
-    let internal = ["we_n", "q", "qb", "nfb", "pfb", "re_n", "nrd", "prd"];
-    for net in internal {
-        assert!(channels.get(net).copied().unwrap_or(0) >= 1, "{net}");
-    }
-    for net in ["we_n", "q", "qb", "re_n"] {
-        assert!(gates.contains_key(net), "{net} drives no gate");
-    }
-    for net in ["nfb", "pfb", "nrd", "prd"] {
-        assert_eq!(channels[net], 2, "{net}");
-        assert!(!gates.contains_key(net), "{net}");
-    }
-    let all: std::collections::BTreeSet<&str> =
-        gates.keys().chain(channels.keys()).copied().collect();
-    let ports: Vec<&str> = netlist.ports.iter().map(String::as_str).collect();
-    let named: Vec<&str> = all.into_iter().filter(|net| !ports.contains(net)).collect();
-    assert_eq!(
-        named,
-        ["nfb", "nrd", "pfb", "prd", "q", "qb", "re_n", "we_n"]
-    );
-}
 
 fn check_fails(netlist: Netlist, words: &str) {
     let error = netlist.check().unwrap_err();

@@ -1,14 +1,12 @@
+mod common;
+
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::PathBuf;
 use std::process::Command;
 
-use topology::{netlist, read_spec, Netlist};
+use topology::Netlist;
 
-fn latch() -> Netlist {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../specs/ix_lat_x1.toml");
-    netlist(&read_spec(&path).unwrap()).unwrap()
-}
+use common::latch;
 
 // Write 1, hold it while D falls, read it, then the same for 0. Z has 10 fF and 100 kOhm to
 // 0.6 V, so it settles at mid-rail while the read is off.

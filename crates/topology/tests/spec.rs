@@ -1,6 +1,9 @@
-use std::path::PathBuf;
+mod common;
 
-use topology::{netlist, parse_spec, read_spec, Kind, SpecError, KINDS};
+use rules::Rules;
+use topology::{load_spec, netlist, parse_spec, Kind, Spec, SpecError, KINDS};
+
+use common::{case, rules, rules_with, JSON_FILE};
 
 const FILE: &str = "case.toml";
 
@@ -14,8 +17,8 @@ nmos_width = 0.64
 pmos_width = 0.92
 "#;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+fn parse(text: &str) -> Result<Spec, SpecError> {
+    parse_spec(text, FILE, &rules())
 }
 
 fn with(old: &str, new: &str) -> String {
@@ -32,7 +35,11 @@ fn with_load(load: &str) -> String {
 }
 
 fn fails_at(text: &str, key: &str) -> SpecError {
-    let error = parse_spec(text, FILE).expect_err("spec must be refused");
+    fails_under(text, key, &rules())
+}
+
+fn fails_under(text: &str, key: &str, rules: &Rules) -> SpecError {
+    let error = parse_spec(text, FILE, rules).expect_err("spec must be refused");
     assert_eq!(error.file, FILE);
     assert_eq!(error.key.as_deref(), Some(key), "{error}");
     let shown = error.to_string();
@@ -40,11 +47,13 @@ fn fails_at(text: &str, key: &str) -> SpecError {
     error
 }
 
-// COMMITTED SPEC
+// WHOLE FILE
 
 #[test]
-fn committed_latch_spec_reads() {
-    let spec = read_spec(&root().join("specs/ix_lat_x1.toml")).unwrap();
+fn spec_file_reads() {
+    let path = case("latch.toml");
+    let spec = load_spec(&path, &rules()).unwrap();
+    assert_eq!(spec.file, path.display().to_string());
     assert_eq!(spec.cell, "ix_lat_x1");
     assert_eq!(spec.kind, Kind::Latch);
     assert_eq!(spec.load_ff, 10.0);
@@ -55,18 +64,16 @@ fn committed_latch_spec_reads() {
     assert_eq!(spec.mux_width, None);
 }
 
-// WHOLE FILE
-
 #[test]
 fn missing_file_fails() {
-    let path = root().join("specs/no_such_cell.toml");
-    let error = read_spec(&path).unwrap_err();
+    let path = case("no_such_cell.toml");
+    let error = load_spec(&path, &rules()).unwrap_err();
     assert!(error.to_string().contains("no_such_cell.toml"), "{error}");
 }
 
 #[test]
 fn garbled_toml_fails() {
-    let error = parse_spec("cell = \"ix_lat_x1\"\nkind = latch\n[devices\n", FILE).unwrap_err();
+    let error = parse("cell = \"ix_lat_x1\"\nkind = latch\n[devices\n").unwrap_err();
     assert_eq!(error.key, None);
     assert!(error.to_string().starts_with(FILE), "{error}");
 }
@@ -157,7 +164,7 @@ fn every_kind_reads_by_name() {
 
 #[test]
 fn kind_without_topology_is_refused() {
-    let spec = parse_spec(&with_kind("cam", ""), FILE).unwrap();
+    let spec = parse(&with_kind("cam", "")).unwrap();
     let error = netlist(&spec).unwrap_err();
     assert!(
         error.to_string().contains("kind cam has no topology yet"),
@@ -194,9 +201,9 @@ fn load_just_above_range_fails() {
 
 #[test]
 fn load_at_both_ends_passes() {
-    assert_eq!(parse_spec(&with_load("1.0"), FILE).unwrap().load_ff, 1.0);
-    assert_eq!(parse_spec(&with_load("40.0"), FILE).unwrap().load_ff, 40.0);
-    assert_eq!(parse_spec(&with_load("40"), FILE).unwrap().load_ff, 40.0);
+    assert_eq!(parse(&with_load("1.0")).unwrap().load_ff, 1.0);
+    assert_eq!(parse(&with_load("40.0")).unwrap().load_ff, 40.0);
+    assert_eq!(parse(&with_load("40")).unwrap().load_ff, 40.0);
 }
 
 #[test]
@@ -210,14 +217,18 @@ fn load_range_follows_kind() {
         with_kind("wldrv", "").replacen("load_ff = 10.0", &format!("load_ff = {load}"), 1)
     };
     fails_at(&wldrv("4.999"), "load_ff");
-    assert!(parse_spec(&wldrv("5.0"), FILE).is_ok());
-    assert!(parse_spec(&wldrv("200.0"), FILE).is_ok());
+    assert!(parse(&wldrv("5.0")).is_ok());
+    assert!(parse(&wldrv("200.0")).is_ok());
     fails_at(&wldrv("200.001"), "load_ff");
 
     let rdmux4 = |load: &str| {
-        with_kind("rdmux4", "").replacen("load_ff = 10.0", &format!("load_ff = {load}"), 1)
+        with_kind("rdmux4", "mux_width = 4").replacen(
+            "load_ff = 10.0",
+            &format!("load_ff = {load}"),
+            1,
+        )
     };
-    assert!(parse_spec(&rdmux4("80.0"), FILE).is_ok());
+    assert!(parse(&rdmux4("80.0")).is_ok());
     fails_at(&rdmux4("80.001"), "load_ff");
 }
 
@@ -225,7 +236,7 @@ fn load_range_follows_kind() {
 
 #[test]
 fn rom_word_reads() {
-    let spec = parse_spec(&with_kind("rom_slice", "data = \"10110001\""), FILE).unwrap();
+    let spec = parse(&with_kind("rom_slice", "data = \"10110001\"")).unwrap();
     assert_eq!(spec.kind, Kind::RomSlice);
     assert_eq!(spec.data.as_deref(), Some("10110001"));
 }
@@ -267,28 +278,43 @@ fn data_on_latch_fails() {
 
 #[test]
 fn mux_width_four_reads() {
-    let spec = parse_spec(&with_kind("rdmux4", "mux_width = 4"), FILE).unwrap();
+    let spec = parse(&with_kind("rdmux4", "mux_width = 4")).unwrap();
+    assert_eq!(spec.kind, Kind::Rdmux4);
     assert_eq!(spec.mux_width, Some(4));
-    assert_eq!(
-        parse_spec(&with_kind("rdmux4", ""), FILE)
-            .unwrap()
-            .mux_width,
-        None
-    );
+}
+
+#[test]
+fn rdmux4_without_mux_width_fails() {
+    let error = fails_at(&with_kind("rdmux4", ""), "mux_width");
+    assert!(error.message.contains("missing key"), "{error}");
+
+    let path = case("rdmux4_without_mux_width.toml");
+    let error = load_spec(&path, &rules()).unwrap_err();
+    assert_eq!(error.file, path.display().to_string());
+    assert_eq!(error.key.as_deref(), Some("mux_width"), "{error}");
 }
 
 #[test]
 fn mux_width_other_than_four_fails() {
-    fails_at(&with_kind("rdmux4", "mux_width = 8"), "mux_width");
+    fails_at(&with_kind("rdmux4", "mux_width = 3"), "mux_width");
+    fails_at(&with_kind("rdmux4", "mux_width = 5"), "mux_width");
     fails_at(&with_kind("rdmux4", "mux_width = 4.0"), "mux_width");
+    fails_at(&with_kind("rdmux4", "mux_width = \"4\""), "mux_width");
 }
 
 #[test]
-fn mux_width_on_latch_fails() {
-    fails_at(
-        &with("load_ff = 10.0", "load_ff = 10.0\nmux_width = 4"),
-        "mux_width",
-    );
+fn every_other_kind_refuses_mux_width() {
+    for limits in KINDS.iter().filter(|limits| limits.kind != Kind::Rdmux4) {
+        let data = if limits.kind == Kind::RomSlice {
+            "data = \"10110001\"\n"
+        } else {
+            ""
+        };
+        let without = with_kind(limits.name, data);
+        assert_eq!(parse(&without).unwrap().mux_width, None, "{}", limits.name);
+        let error = fails_at(&format!("mux_width = 4\n{without}"), "mux_width");
+        assert!(error.message.contains(limits.name), "{error}");
+    }
 }
 
 // DEVICE SIZES
@@ -331,7 +357,7 @@ fn width_off_grid_fails() {
         &with("nmos_width = 0.64", "nmos_width = 0.644"),
         "devices.nmos_width",
     );
-    assert!(parse_spec(&with("nmos_width = 0.64", "nmos_width = 0.645"), FILE).is_ok());
+    assert!(parse(&with("nmos_width = 0.64", "nmos_width = 0.645")).is_ok());
 }
 
 #[test]
@@ -340,7 +366,7 @@ fn width_below_minimum_fails() {
         &with("pmos_width = 0.92", "pmos_width = 0.145"),
         "devices.pmos_width",
     );
-    let spec = parse_spec(&with("pmos_width = 0.92", "pmos_width = 0.15"), FILE).unwrap();
+    let spec = parse(&with("pmos_width = 0.92", "pmos_width = 0.15")).unwrap();
     assert_eq!(spec.devices.pmos_width_um, 0.15);
 }
 
@@ -352,4 +378,79 @@ fn length_below_minimum_fails() {
 #[test]
 fn length_infinity_fails() {
     fails_at(&with("length = 0.13", "length = inf"), "devices.length");
+}
+
+// RULES TABLE
+
+#[test]
+fn width_minimum_follows_the_table() {
+    let wider = rules_with(&[("Act.a", 0.2)]);
+    let text = with("pmos_width = 0.92", "pmos_width = 0.195");
+    assert!(parse(&text).is_ok());
+    let error = fails_under(&text, "devices.pmos_width", &wider);
+    assert!(
+        error.message.contains("below Act.a = 0.2 um") && error.message.contains(JSON_FILE),
+        "{error}"
+    );
+    let text = with("pmos_width = 0.92", "pmos_width = 0.2");
+    assert!(parse_spec(&text, FILE, &wider).is_ok());
+}
+
+#[test]
+fn length_minimum_follows_the_table() {
+    let longer = rules_with(&[("Gat.a", 0.15)]);
+    let error = fails_under(LATCH, "devices.length", &longer);
+    assert!(error.message.contains("Gat.a = 0.15 um"), "{error}");
+    let shorter = rules_with(&[("Gat.a", 0.12)]);
+    let text = with("length = 0.13", "length = 0.12");
+    assert_eq!(
+        parse_spec(&text, FILE, &shorter).unwrap().devices.length_um,
+        0.12
+    );
+    fails_at(&text, "devices.length");
+}
+
+#[test]
+fn grid_follows_the_table() {
+    let coarse = rules_with(&[("grid", 0.01)]);
+    let text = with("nmos_width = 0.64", "nmos_width = 0.645");
+    assert!(parse(&text).is_ok());
+    let error = fails_under(&text, "devices.nmos_width", &coarse);
+    assert!(error.message.contains("off the 0.01 um grid"), "{error}");
+}
+
+#[test]
+fn missing_rule_fails() {
+    for name in ["Act.a", "Gat.a", "grid"] {
+        let mut partial = rules();
+        partial.rules.remove(name);
+        let error = parse_spec(LATCH, FILE, &partial).expect_err(name);
+        assert_eq!(error.file, FILE);
+        assert!(error.key.as_deref().unwrap_or("").starts_with("devices."));
+        assert!(
+            error
+                .message
+                .contains(&format!("the rules table has no {name}")),
+            "{error}"
+        );
+    }
+}
+
+#[test]
+fn rule_that_is_not_a_length_fails() {
+    for (name, value) in [
+        ("Act.a", f64::NAN),
+        ("Gat.a", f64::INFINITY),
+        ("grid", -0.005),
+        ("grid", f64::NAN),
+    ] {
+        let error = parse_spec(LATCH, FILE, &rules_with(&[(name, value)])).expect_err(name);
+        assert!(
+            error.message.contains(&format!("rule {name}"))
+                && error.message.contains("not a length"),
+            "{error}"
+        );
+    }
+    let error = fails_under(LATCH, "devices.length", &rules_with(&[("grid", 0.0)]));
+    assert!(error.message.contains("no grid"), "{error}");
 }

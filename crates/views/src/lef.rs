@@ -1,9 +1,10 @@
+use std::collections::BTreeMap;
 use std::io::Write;
 use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::PathBuf;
 use std::sync::atomic::{AtomicU64, Ordering};
 
-use geom::{Cell, LayerKind, Rect};
+use geom::{AntennaArea, Cell, LayerKind, Rect};
 use lef21::{
     LefDecimal, LefError, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
     LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape,
@@ -63,10 +64,12 @@ impl SiteSpec {
 }
 
 /// LEF of one CORE macro. Metal1 shapes on a listed pin's net form its port, and
-/// every other Metal1 and Metal2 shape is an obstruction.
+/// every other Metal1 and Metal2 shape is an obstruction. Each signal pin carries the
+/// gate and diffusion area that `antenna` gives for its net.
 pub fn cell_lef(
     cell: &Cell,
     pins: &[PinSpec],
+    antenna: &BTreeMap<String, AntennaArea>,
     site: &SiteSpec,
     command: &str,
 ) -> Result<String, ViewsError> {
@@ -133,6 +136,23 @@ pub fn cell_lef(
         }
     }
 
+    // ANTENNA
+    let mut statements = Vec::new();
+    for pin in pins.iter().filter(|p| p.use_ == PinUse::Signal) {
+        let area = antenna.get(&pin.name).copied().unwrap_or_default();
+        if area.gate_nm2 < 0 || area.diffusion_nm2 < 0 {
+            return fail(format!("pin {} has a negative antenna area", pin.name));
+        }
+        let driven = matches!(pin.direction, Direction::Output | Direction::OutputTristate);
+        if driven && area.diffusion_nm2 == 0 {
+            return fail(format!("output {} has no diffusion area", pin.name));
+        }
+        if area.gate_nm2 == 0 && area.diffusion_nm2 == 0 {
+            return fail(format!("pin {} has no gate or diffusion area", pin.name));
+        }
+        statements.push((pin.name.as_str(), area));
+    }
+
     // MACRO
     let mut lef_pins = Vec::new();
     for (pin, rects) in pins.iter().zip(&ports) {
@@ -190,7 +210,7 @@ pub fn cell_lef(
     let written = library
         .to_string()
         .map_err(|e| lef_error("lef21 could not write the macro", e))?;
-    let body = repair(
+    let mut body = repair(
         &written,
         &[
             (
@@ -200,7 +220,17 @@ pub fn cell_lef(
             ("    CLASS CORE  ;", "    CLASS CORE ;"),
         ],
     )?;
-    finish(&library, &body, command)
+    for (pin, area) in &statements {
+        body = insert_antenna(&body, pin, &antenna_lines(area))?;
+    }
+    let counts: Vec<(&str, usize)> = statements
+        .iter()
+        .map(|(pin, area)| {
+            let count = usize::from(area.diffusion_nm2 > 0) + usize::from(area.gate_nm2 > 0);
+            (*pin, count)
+        })
+        .collect();
+    finish(&library, &body, command, &counts)
 }
 
 /// LEF of one CORE site with X and Y symmetry, sizes in nm.
@@ -233,7 +263,7 @@ pub fn site_lef(
             (&format!("END {name} ;"), &format!("END {name}")),
         ],
     )?;
-    finish(&library, &body, command)
+    finish(&library, &body, command, &[])
 }
 
 /// Parses LEF text with lef21.
@@ -361,9 +391,80 @@ fn repair(written: &str, fixes: &[(&str, &str)]) -> Result<String, ViewsError> {
     Ok(lines.join("\n") + "\n")
 }
 
-fn finish(library: &LefLibrary, body: &str, command: &str) -> Result<String, ViewsError> {
+// Kit order: diffusion first, then the oxide model and the gate area under it.
+fn antenna_lines(area: &AntennaArea) -> Vec<String> {
+    let mut lines = Vec::new();
+    if area.diffusion_nm2 > 0 {
+        lines.push(format!(
+            "        ANTENNADIFFAREA {} LAYER Metal1 ;",
+            square_um(area.diffusion_nm2)
+        ));
+    }
+    if area.gate_nm2 > 0 {
+        lines.push("        ANTENNAMODEL OXIDE1 ;".to_string());
+        lines.push(format!(
+            "          ANTENNAGATEAREA {} LAYER Metal1 ;",
+            square_um(area.gate_nm2)
+        ));
+    }
+    lines
+}
+
+fn square_um(nm2: i64) -> LefDecimal {
+    LefDecimal::new(nm2, 6).normalize()
+}
+
+// lef21 0.2 has no public way to build a pin's antenna areas, so they are put into
+// the written text right after the pin's USE line. The PIN line must be found once and
+// be followed by its DIRECTION and USE SIGNAL lines, or nothing is written.
+fn insert_antenna(body: &str, pin: &str, lines: &[String]) -> Result<String, ViewsError> {
+    let mut text: Vec<&str> = body.lines().collect();
+    let header = format!("    PIN {pin}");
+    let found: Vec<usize> = (0..text.len()).filter(|&i| text[i] == header).collect();
+    if found.len() != 1 {
+        return Err(ViewsError(format!(
+            "lef21 output holds the line {header:?} {} times, expected once",
+            found.len()
+        )));
+    }
+    let at = found[0];
+    let direction = text
+        .get(at + 1)
+        .is_some_and(|l| l.starts_with("        DIRECTION "));
+    let use_signal = text.get(at + 2) == Some(&"        USE SIGNAL ;");
+    if !direction || !use_signal {
+        return Err(ViewsError(format!(
+            "lef21 output has no DIRECTION and USE SIGNAL lines after {header:?}"
+        )));
+    }
+    text.splice(at + 3..at + 3, lines.iter().map(String::as_str));
+    Ok(text.join("\n") + "\n")
+}
+
+// Antenna areas are in the text only, so each pin's count of area statements is checked
+// on the way back and then cleared before the rest is compared.
+fn finish(
+    library: &LefLibrary,
+    body: &str,
+    command: &str,
+    antenna_counts: &[(&str, usize)],
+) -> Result<String, ViewsError> {
     let text = format!("# Generated by {command}. Do not edit.\n{body}");
-    let back = read_lef(&text)?;
+    let mut back = read_lef(&text)?;
+    for pin in back.macros.iter_mut().flat_map(|m| m.pins.iter_mut()) {
+        let expected = antenna_counts
+            .iter()
+            .find(|(name, _)| *name == pin.name)
+            .map_or(0, |(_, count)| *count);
+        if pin.antenna_attrs.len() != expected {
+            return Err(ViewsError(format!(
+                "pin {} reads back with {} antenna areas, expected {expected}",
+                pin.name,
+                pin.antenna_attrs.len()
+            )));
+        }
+        pin.antenna_attrs.clear();
+    }
     if back != *library {
         return Err(ViewsError(
             "the written LEF does not read back as the library it was written from".to_string(),
@@ -474,6 +575,24 @@ mod tests {
         ]
     }
 
+    fn area(gate_nm2: i64, diffusion_nm2: i64) -> AntennaArea {
+        AntennaArea {
+            gate_nm2,
+            diffusion_nm2,
+        }
+    }
+
+    // Supplies and the inner net n1 carry areas that must never be written.
+    fn antenna() -> BTreeMap<String, AntennaArea> {
+        BTreeMap::from([
+            ("A".to_string(), area(241_800, 0)),
+            ("Z".to_string(), area(0, 706_800)),
+            ("n1".to_string(), area(83_200, 217_600)),
+            ("VDD".to_string(), area(0, 448_000)),
+            ("VSS".to_string(), area(0, 296_000)),
+        ])
+    }
+
     fn sample() -> Cell {
         let mut c = Cell::new("ix_test", 960, 7560);
         c.add_net(LayerKind::Metal1, Rect::new(0, -220, 960, 220), "VSS");
@@ -514,13 +633,13 @@ mod tests {
     }
 
     fn written(cell: &Cell) -> LefLibrary {
-        read_lef(&cell_lef(cell, &pins(), &site(), "ixbank lef").unwrap()).unwrap()
+        read_lef(&cell_lef(cell, &pins(), &antenna(), &site(), "ixbank lef").unwrap()).unwrap()
     }
 
     #[test]
     fn round_trip_keeps_pins_rects_and_outline() {
         let cell = sample();
-        let text = cell_lef(&cell, &pins(), &site(), "ixbank lef").unwrap();
+        let text = cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").unwrap();
         assert_eq!(
             text.lines().next(),
             Some("# Generated by ixbank lef. Do not edit.")
@@ -612,7 +731,7 @@ mod tests {
 
     #[test]
     fn no_cut_front_end_or_pin_layers() {
-        let text = cell_lef(&sample(), &pins(), &site(), "ixbank lef").unwrap();
+        let text = cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank lef").unwrap();
         for line in text.lines().filter(|l| l.trim_start().starts_with("LAYER")) {
             assert!(
                 line.trim() == "LAYER Metal1 ;" || line.trim() == "LAYER Metal2 ;",
@@ -631,7 +750,7 @@ mod tests {
             PinSpec::new("Z", Direction::OutputTristate, PinUse::Signal),
             PinSpec::new("VSS", Direction::Inout, PinUse::Ground),
         ];
-        let text = cell_lef(&cell, &pins, &site(), "ixbank lef").unwrap();
+        let text = cell_lef(&cell, &pins, &antenna(), &site(), "ixbank lef").unwrap();
         let expected = "\
 # Generated by ixbank lef. Do not edit.
 VERSION 5.8 ;
@@ -647,6 +766,7 @@ MACRO ix_small
     PIN Z
         DIRECTION OUTPUT TRISTATE ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
         PORT
             LAYER Metal1 ;
                 RECT 0.105 1 0.375 1.485 ;
@@ -671,11 +791,174 @@ END LIBRARY
         assert_eq!(text, expected);
     }
 
+    // ANTENNA AREAS
+    fn pin_block<'a>(text: &'a str, pin: &str) -> Vec<&'a str> {
+        let header = format!("    PIN {pin}");
+        text.lines()
+            .skip_while(|l| *l != header)
+            .skip(1)
+            .take_while(|l| l.trim() != "PORT")
+            .collect()
+    }
+
+    fn antenna_for(pin: &str, area: AntennaArea, direction: Direction) -> Vec<String> {
+        let mut cell = sample();
+        cell.add_net(LayerKind::Metal1, Rect::new(100, 3000, 340, 3300), pin);
+        let mut list = pins();
+        list.push(PinSpec::new(pin, direction, PinUse::Signal));
+        let mut areas = antenna();
+        areas.insert(pin.to_string(), area);
+        let text = cell_lef(&cell, &list, &areas, &site(), "ixbank lef").unwrap();
+        pin_block(&text, pin)
+            .into_iter()
+            .map(str::to_string)
+            .collect()
+    }
+
+    #[test]
+    fn antenna_statements_in_the_kit_form() {
+        let text = cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank lef").unwrap();
+        assert_eq!(
+            pin_block(&text, "A"),
+            [
+                "        DIRECTION INPUT ;",
+                "        USE SIGNAL ;",
+                "        ANTENNAMODEL OXIDE1 ;",
+                "          ANTENNAGATEAREA 0.2418 LAYER Metal1 ;",
+            ]
+        );
+        assert_eq!(
+            pin_block(&text, "Z"),
+            [
+                "        DIRECTION OUTPUT TRISTATE ;",
+                "        USE SIGNAL ;",
+                "        ANTENNADIFFAREA 0.7068 LAYER Metal1 ;",
+            ]
+        );
+        for pin in ["VDD", "VSS"] {
+            assert!(
+                pin_block(&text, pin).iter().all(|l| !l.contains("ANTENNA")),
+                "{pin}"
+            );
+        }
+        assert_eq!(text.matches("ANTENNA").count(), 3);
+    }
+
+    #[test]
+    fn input_with_diffusion_gets_both_areas_diffusion_first() {
+        assert_eq!(
+            antenna_for("D", area(83_200, 217_600), Direction::Input)[2..],
+            [
+                "        ANTENNADIFFAREA 0.2176 LAYER Metal1 ;",
+                "        ANTENNAMODEL OXIDE1 ;",
+                "          ANTENNAGATEAREA 0.0832 LAYER Metal1 ;",
+            ]
+        );
+        assert_eq!(
+            antenna_for("D", area(0, 217_600), Direction::Input)[2..],
+            ["        ANTENNADIFFAREA 0.2176 LAYER Metal1 ;"]
+        );
+        assert_eq!(
+            antenna_for("Q", area(1, 999_999), Direction::Output)[2..],
+            [
+                "        ANTENNADIFFAREA 0.999999 LAYER Metal1 ;",
+                "        ANTENNAMODEL OXIDE1 ;",
+                "          ANTENNAGATEAREA 0.000001 LAYER Metal1 ;",
+            ]
+        );
+    }
+
+    #[test]
+    fn signal_pin_without_area_fails() {
+        let mut areas = antenna();
+        areas.remove("A");
+        let error = cell_lef(&sample(), &pins(), &areas, &site(), "ixbank lef").unwrap_err();
+        assert!(
+            error.0.contains("pin A has no gate or diffusion area"),
+            "{error}"
+        );
+
+        let mut areas = antenna();
+        areas.insert("A".to_string(), area(0, 0));
+        assert!(cell_lef(&sample(), &pins(), &areas, &site(), "ixbank lef").is_err());
+
+        let mut areas = antenna();
+        areas.insert("Z".to_string(), area(83_200, 0));
+        let error = cell_lef(&sample(), &pins(), &areas, &site(), "ixbank lef").unwrap_err();
+        assert!(
+            error.0.contains("output Z has no diffusion area"),
+            "{error}"
+        );
+
+        let mut areas = antenna();
+        areas.insert("A".to_string(), area(241_800, -1));
+        assert!(cell_lef(&sample(), &pins(), &areas, &site(), "ixbank lef").is_err());
+    }
+
+    #[test]
+    fn supplies_need_no_area() {
+        let mut areas = antenna();
+        areas.remove("VDD");
+        areas.remove("VSS");
+        let text = cell_lef(&sample(), &pins(), &areas, &site(), "ixbank lef").unwrap();
+        assert_eq!(text.matches("ANTENNA").count(), 3);
+    }
+
+    #[test]
+    fn antenna_lines_read_back_into_their_pins() {
+        let library = written(&sample());
+        let pin = |name: &str| {
+            library.macros[0]
+                .pins
+                .iter()
+                .find(|p| p.name == name)
+                .unwrap()
+                .antenna_attrs
+                .len()
+        };
+        assert_eq!((pin("A"), pin("Z"), pin("VDD"), pin("VSS")), (1, 1, 0, 0));
+    }
+
+    #[test]
+    fn antenna_insertion_needs_its_anchor() {
+        let lines = vec!["        ANTENNADIFFAREA 0.1 LAYER Metal1 ;".to_string()];
+        let good = "    PIN Z\n        DIRECTION OUTPUT ;\n        USE SIGNAL ;\n        PORT\n";
+        assert_eq!(
+            insert_antenna(good, "Z", &lines).unwrap(),
+            "    PIN Z\n        DIRECTION OUTPUT ;\n        USE SIGNAL ;\n        ANTENNADIFFAREA 0.1 LAYER Metal1 ;\n        PORT\n"
+        );
+        assert!(insert_antenna(good, "A", &lines).is_err());
+        assert!(insert_antenna(&good.repeat(2), "Z", &lines).is_err());
+        assert!(insert_antenna(&good.replace("        USE SIGNAL ;\n", ""), "Z", &lines).is_err());
+        assert!(insert_antenna(&good.replace("USE SIGNAL", "USE POWER"), "Z", &lines).is_err());
+        assert!(insert_antenna(
+            &good.replace("        DIRECTION OUTPUT ;\n", ""),
+            "Z",
+            &lines
+        )
+        .is_err());
+    }
+
+    #[test]
+    fn read_back_with_wrong_antenna_count_fails() {
+        let text = cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank lef").unwrap();
+        let body = text.split_once('\n').unwrap().1;
+        let library = read_lef(&text).unwrap();
+        let mut clean = library.clone();
+        for pin in clean.macros[0].pins.iter_mut() {
+            pin.antenna_attrs.clear();
+        }
+        assert!(finish(&clean, body, "ixbank lef", &[("A", 1), ("Z", 1)]).is_ok());
+        assert!(finish(&clean, body, "ixbank lef", &[("A", 1)]).is_err());
+        assert!(finish(&clean, body, "ixbank lef", &[("A", 2), ("Z", 1)]).is_err());
+        assert!(finish(&clean, body, "ixbank lef", &[("A", 0), ("Z", 1)]).is_err());
+    }
+
     #[test]
     fn listed_pin_without_shape_fails() {
         let mut list = pins();
         list.push(PinSpec::new("RE", Direction::Input, PinUse::Signal));
-        let error = cell_lef(&sample(), &list, &site(), "ixbank lef").unwrap_err();
+        let error = cell_lef(&sample(), &list, &antenna(), &site(), "ixbank lef").unwrap_err();
         assert!(error.0.contains("pin RE has no Metal1 shape"), "{error}");
     }
 
@@ -685,21 +968,21 @@ END LIBRARY
         cell.add_net(LayerKind::Metal2, Rect::new(0, 3000, 400, 3200), "WE");
         let mut list = pins();
         list.push(PinSpec::new("WE", Direction::Input, PinUse::Signal));
-        assert!(cell_lef(&cell, &list, &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &list, &antenna(), &site(), "ixbank lef").is_err());
     }
 
     #[test]
     fn pin_listed_twice_fails() {
         let mut list = pins();
         list.push(PinSpec::new("A", Direction::Input, PinUse::Signal));
-        assert!(cell_lef(&sample(), &list, &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&sample(), &list, &antenna(), &site(), "ixbank lef").is_err());
     }
 
     #[test]
     fn labelled_pin_missing_from_the_list_fails() {
         let mut cell = sample();
         cell.label(LayerKind::Metal1Text, "n1", 560, 2500);
-        let error = cell_lef(&cell, &pins(), &site(), "ixbank lef").unwrap_err();
+        let error = cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").unwrap_err();
         assert!(error.0.contains("label n1"), "{error}");
     }
 
@@ -708,7 +991,8 @@ END LIBRARY
         let mut cell = sample();
         cell.labels.clear();
         let list: Vec<PinSpec> = pins().into_iter().filter(|p| p.name != "A").collect();
-        let library = read_lef(&cell_lef(&cell, &list, &site(), "ixbank lef").unwrap()).unwrap();
+        let library =
+            read_lef(&cell_lef(&cell, &list, &antenna(), &site(), "ixbank lef").unwrap()).unwrap();
         assert!(
             rects_on(&library.macros[0].obs, "Metal1").contains(&Rect::new(155, 1370, 395, 1850))
         );
@@ -718,36 +1002,37 @@ END LIBRARY
     fn width_must_be_whole_sites() {
         let mut cell = sample();
         cell.width = SITE_WIDTH + 5;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         cell.width = 3 * SITE_WIDTH;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_ok());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_ok());
         cell.width = 3 * SITE_WIDTH - 5;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
     }
 
     #[test]
     fn height_must_be_whole_sites() {
         let mut cell = sample();
         cell.height = SITE_HEIGHT + 5;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         cell.height = SITE_HEIGHT - 5;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
     }
 
     #[test]
     fn zero_size_cell_and_site_fail() {
         let mut cell = sample();
         cell.width = 0;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         let mut cell = sample();
         cell.height = 0;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         let mut cell = sample();
         cell.width = -SITE_WIDTH;
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         assert!(cell_lef(
             &sample(),
             &pins(),
+            &antenna(),
             &SiteSpec::new("S", 0, SITE_HEIGHT),
             "ixbank lef"
         )
@@ -760,19 +1045,19 @@ END LIBRARY
     fn empty_metal_shape_fails() {
         let mut cell = sample();
         cell.add(LayerKind::Metal2, Rect::new(100, 100, 100, 400));
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
     }
 
     #[test]
     fn command_and_names_must_fit_one_line() {
-        assert!(cell_lef(&sample(), &pins(), &site(), "").is_err());
-        assert!(cell_lef(&sample(), &pins(), &site(), "ixbank\nlef").is_err());
+        assert!(cell_lef(&sample(), &pins(), &antenna(), &site(), "").is_err());
+        assert!(cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank\nlef").is_err());
         assert!(site_lef("IxbankSite2H", 480, 7560, " ").is_err());
         let mut cell = sample();
         cell.name = "ix test".to_string();
-        assert!(cell_lef(&cell, &pins(), &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&cell, &pins(), &antenna(), &site(), "ixbank lef").is_err());
         let list = vec![PinSpec::new("A;", Direction::Input, PinUse::Signal)];
-        assert!(cell_lef(&sample(), &list, &site(), "ixbank lef").is_err());
+        assert!(cell_lef(&sample(), &list, &antenna(), &site(), "ixbank lef").is_err());
         assert!(site_lef("Ixbank#Site", 480, 7560, "ixbank lef").is_err());
     }
 
@@ -809,7 +1094,7 @@ END LIBRARY
         assert!(read_lef(&good.replace("SIZE 0.48 BY 7.56 ;", "SIZE 0.48 7.56 ;")).is_err());
         assert!(read_lef(&good.replace("SIZE 0.48 BY", "SIZE 0.4.8 BY")).is_err());
         assert!(read_lef(&good.replace("END IxbankSite2H", "END OtherSite")).is_err());
-        let cell = cell_lef(&sample(), &pins(), &site(), "ixbank lef").unwrap();
+        let cell = cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank lef").unwrap();
         assert!(
             read_lef(&cell.replace("RECT 0 -0.22 0.96 0.22 ;", "RECT 0 -0.22 0.96 ;")).is_err()
         );
@@ -833,7 +1118,7 @@ END LIBRARY
         );
         assert!(read_lef(&open_definitions).is_err());
 
-        let cell = cell_lef(&sample(), &pins(), &site(), "ixbank lef").unwrap();
+        let cell = cell_lef(&sample(), &pins(), &antenna(), &site(), "ixbank lef").unwrap();
         let with_extras = cell
             .replace(
                 "SHAPE ABUTMENT ;\n",

@@ -1,0 +1,8 @@
+cell = "ix_rdmux4_x1"
+kind = "rdmux4"
+load_ff = 10.0
+
+[devices]
+length = 0.13
+nmos_width = 0.64
+pmos_width = 0.92

@@ -8,12 +8,16 @@ On a fresh machine two commands do everything:
 
 ```
 make          # builds every cell and view
-make test     # unit tests, the build, extraction and the whole sign-off run
+make test     # unit tests, the build, the pin-access bench, extraction and the whole sign-off run
 ```
 
 `make` writes the GDS to `build/gds/` and the other views to `build/views/`. The committed views (`rules/`, `cdl/`, `lef/`) are refreshed with `make commit-views` after a change to the generator, and the sign-off run holds them equal to a fresh build.
 
-The build needs Rust (cargo), `$PDK_ROOT` with the `ihp-sg13g2` kit, and the sign-off command `signoff` with the tools it drives (KLayout, Magic, Netgen, ngspice). `.ci/run` checks for each of these, installs the system packages it is missing, and calls `make test`.
+## Tools
+
+The machine comes with the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD and Yosys, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts in `$FLOW_HOME`. Rust (cargo) is taken from `/root/.cargo/bin`.
+
+`.ci/run` installs with apt-get only those of make, python3, rsync, patch and git that are missing, and fetches the Rust crates with `cargo fetch --locked`. It stops if signoff, ngspice, magic, netgen, klayout, openroad or cargo is not found or `$PDK_ROOT` holds no `ihp-sg13g2`, and otherwise calls `make test`.
 
 ## Sign-off
 
@@ -36,6 +40,6 @@ The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. T
 | `rules/sg13g2.toml` | rules table, written by `ixbank rules` from the kit |
 | `cdl/`, `lef/` | committed views, written by `ixbank` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `benches/` | ngspice studies |
+| `benches/` | ngspice studies and the OpenROAD pin-access bench |
 | `doc/` | design notes and the design review table |
-| `tests/` | our own cases, fixtures from elsewhere, and planted faults |
+| `tests/cases/` | test inputs written for this project |

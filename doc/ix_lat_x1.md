@@ -15,7 +15,7 @@ The schematic comes from specs/ix_lat_x1.toml through the topology crate, and `i
 
 ## Devices
 
-The cell is 9 sites (4.32 um) wide. With two contacts per diffusion strap and two Metal1 gate tracks between the bands, the lower NMOS band holds 0.64 um of diffusion and the PMOS band 0.92 um. Every device takes the largest width its band holds in one finger, and all lengths are 0.13 um.
+Every NMOS is 0.64 um and every PMOS 0.92 um wide, one finger filling its band, and all lengths are 0.13 um. The layout takes the band heights from the schematic and refuses unequal widths within a polarity.
 
 | devices | function | W (um) | L (um) | reason |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Notes on the sizes:
 - In both read stacks the select device (RE or re_n) is the one next to Z, because RE is the late input.
 - The PMOS to NMOS width ratio is 0.92/0.64 = 1.44, below a strength ratio of about 2, so Z is expected to rise more slowly than it falls. Characterisation will measure the difference and the sizer will resize the devices.
 
-## Checks
+## Schematic checks
 
 `cargo test -p topology` runs the checks on the schematic:
 
@@ -42,23 +42,63 @@ Notes on the sizes:
 - the same evaluation with an unclocked keeper, which must report a fight during the write
 - the read stack order (select device next to Z, drain on Z) in both polarities
 - the structural check that the generator runs before a netlist is returned
-- the committed CDL against the generator output
-
 - a write, hold and read sequence for both values in ngspice on the kit's typical models, with Z loaded by 10 fF and 100 kOhm to mid-rail (`cargo test -p topology --test ngspice`)
 
 ## Layout
 
-The cell is drawn by the cells crate on the double-height template, 4.32 um by 7.56 um (32.66 um², as `ixbank gds ix_lat_x1` prints), against an area goal of 48.99 um² (sg13g2_dlhq_1 and sg13g2_ebufn_2). The lower row holds the write gate, the keeper and the WE_N inverter, and the upper row the RE_N inverter, the forward inverter and the read stacks.
+The cell is 9 sites wide, 4.32 um by 7.56 um (32.66 um², as `ixbank gds ix_lat_x1` prints), against an area goal of 48.99 um² (sg13g2_dlhq_1 and sg13g2_ebufn_2). It is drawn on Metal1 and GatPoly only. The lower row holds the write gate and the keeper on the left and the read stacks on the right. The upper row holds the WE_N inverter, the forward inverter and the RE_N inverter.
 
 | band | y (um) | devices |
 |---|---|---|
-| NMOS, lower row | 0.48 to 1.12 | MN_TG, MN_FBD, MN_FBC, MN_WEN |
-| PMOS, lower row | 2.08 to 3.00 | MP_TG, MP_FBD, MP_FBC, MP_WEN |
-| PMOS, upper row | 4.26 to 5.18 | MP_REN, MP_FWD, MP_RDD, MP_RDS |
-| NMOS, upper row | 6.40 to 7.04 | MN_REN, MN_FWD, MN_RDD, MN_RDS |
+| NMOS, lower row | 0.48 to 1.12 | MN_TG, MN_FBD and MN_FBC (write side), MN_RDD and MN_RDS (read) |
+| PMOS, lower row | 2.11 to 3.03 | MP_FBC, MP_FBD and MP_TG (write side), MP_RDD and MP_RDS (read) |
+| PMOS, upper row | 4.53 to 5.45 | MP_WEN, MP_FWD, MP_REN |
+| NMOS, upper row | 6.44 to 7.08 | MN_WEN, MN_FWD, MN_REN |
 
-- The gates of the write gate, the keeper clocks and the read selects are split between the bands, so that each half lands on its own Metal1 track (WE and WE_N at y = 1.36 and 1.84 um, RE_N and RE at y = 5.42 and 6.15 um).
-- q and qb cross between the rows on Metal2 at x = 1.555 and 2.055 um and meet the upper row's gates on a middle track at y = 5.785 um.
-- The pins are vertical Metal1 bars on the 0.48 um grid (D and RE at x = 0.96 um, WE at 3.36 um, Z at 3.84 um).
+Every signal that changes rows crosses the middle rail as a straight gate through a gap in the middle tap strip. Seven gate columns cross:
 
-`signoff run signoff/ixbank.toml` passes drc, lvs, pex, lef, abutment and original on this layout.
+| x (um) | net | lower row | upper row |
+|---|---|---|---|
+| 0.600 | WE | MN_TG, MP_FBC | MP_WEN, MN_WEN, WE pin pad under the PMOS band |
+| 1.140 | qb | MN_FBD, MP_FBD | passes a gap, pad on the upper channel's upper track |
+| 1.650 | we_n | MN_FBC, MP_TG | passes a gap, pad on the upper channel's lower track |
+| 2.245 | q | pads above the NMOS band and above the PMOS band | MP_FWD, MN_FWD |
+| 2.755 | RE | pad in the RE pin | MP_REN, MN_REN |
+| 3.295 | qb | MN_RDD, MP_RDD | passes a gap, pad on the upper channel's lower track |
+| 3.690 | re_n | MP_RDS (RE on MN_RDS is a separate poly piece below it) | pads under the PMOS band and in the upper channel |
+
+- The gate columns of the write side pair devices that share a gate net (MN_TG with MP_FBC on WE, MN_FBC with MP_TG on we_n), so no gate of the lower row is split and the lower row needs no gate contact between its bands. D therefore enters the NMOS band at the left and the PMOS band at x = 1.905 um, joined along one track.
+- q has no Metal1 path between its NMOS and PMOS contacts. Both reach the q gate column, and the poly of the forward inverter's gate joins them.
+- re_n is joined the same way through the poly of MP_RDS, so the read select and its complement reach the read stacks without a wire crossing the column of Z.
+- In both read stacks the select device (MN_RDS, MP_RDS) is next to Z.
+- The middle tap strip keeps a contacted piece at each side edge (0 to 0.465 um and 3.825 to 4.32 um), and the gates cross in one gap between them, as the template allows for crossings closer than the shortest tap piece.
+
+## Pins
+
+| pin | shape (um) | where |
+|---|---|---|
+| D | 0.23 by 1.38, x 0.230 to 0.460 | lower left, over the D contact of the NMOS band |
+| WE | 0.875 by 0.33, y 4.18 to 4.51 | under the upper PMOS band |
+| RE | 1.095 by 0.36, y 1.28 to 1.64 | lower channel, over both RE gate pads |
+| Z | 0.23 by 0.60, x 3.915 to 4.145 | lower right, over the Z contact of the NMOS band, joined to the PMOS contact |
+
+Each signal pin is at least the kit's narrowest output pin (0.23 um, sg13g2_inv_1 Y, from the rules table) and holds the kit's Via1 pad (0.29 by 0.21 um, from the kit's tech LEF) at the Metal1 spacing from every other net (`cargo test -p cells`). The pin-access bench finds an access point on every pin at all seven phases of the platform's Metal2 tracks in all four flips (note Pin access of ix cells).
+
+The LEF gives each pin its antenna area from the drawn gates and diffusion, written by `ixbank lef ix_lat_x1`:
+
+| pin | LEF statement | from |
+|---|---|---|
+| D | ANTENNADIFFAREA 0.5304 | the D diffusion of MN_TG and MP_TG |
+| WE | ANTENNAGATEAREA 0.4056 | 0.13 um times 0.64 + 0.64 + 0.92 + 0.92 um (MN_TG, MN_WEN, MP_FBC, MP_WEN) |
+| RE | ANTENNAGATEAREA 0.286 | 0.13 um times 0.64 + 0.64 + 0.92 um (MN_RDS, MN_REN, MP_REN) |
+| Z | ANTENNADIFFAREA 0.663 | the Z diffusion of MN_RDS and MP_RDS |
+
+The WE and RE figures are held against that hand calculation by the tests of the ixbank command.
+
+## Abutment with kit cells
+
+signoff/ixbank.toml names the kit cells that an ix cell stands beside in a block in `library.abuts`. In the `signoff run` of this change, the abutment check placed ix_lat_x1 in 8 double rows and reported no violation on 55 side-by-side junctions. Its array (build/signoff/ixbank/abutment/placed.gds) was read by placement boundary width: beside and between the ix cells it holds sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_4, sg13g2_ebufn_2, sg13g2_mux4_1, sg13g2_dlhq_1, sg13g2_sdfrbp_1, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, and cells 1.92 um wide (sg13g2_nand2_1 or sg13g2_decap_4, which the width does not tell apart). sg13g2_einvn_2 is as wide as ix_lat_x1, so it could not be told apart by width either. The flips of the placed cells were not read back.
+
+## Layout checks
+
+`signoff run signoff/ixbank.toml` passes drc, lvs, pex, lef, abutment, original and rebuilt on this layout. The first layout, with q and qb crossing the middle rail on Metal2, passed the same checks, but it gave an M2.b error beside a power-grid via in a routed block and had no access point on RE at three phases in each flip. No routed block of the redrawn cell exists yet.

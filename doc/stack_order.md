@@ -8,16 +8,16 @@ Case 2 of the second design review says that this bench cannot see the order in 
 
 All three benches use the extracted netlist of ix_lat_x1 (flat, with its parasitic capacitors) at tt (mos_tt, 1.2 V, 25 C). Inputs are ideal sources with 18.6 ps edges (20 to 80 %, a 31 ps linear ramp), and Z is loaded by 1 fF. Delays run from the 50 % point of the input to the 50 % point of Z.
 
-The extraction names the devices X0 to X15. The script finds the four read-stack devices by model, gate and channel nets and prints their names. In the netlist used here they are:
+The extraction names the devices X0 to X15. The script finds the four read-stack devices by model, gate and channel nets and prints their names. In the netlist of the redrawn cell (Metal1 and poly only, the layout described in the note ix_lat_x1) they are:
 
 | schematic device | instance | drain, gate, source |
 |---|---|---|
-| MN_RDD | X10 | nrd, qb, VSS |
-| MN_RDS | X7 | Z, RE, nrd |
-| MP_RDD | X1 | prd, qb, VDD |
-| MP_RDS | X5 | Z, re_n, prd |
+| MN_RDD | X14 | nrd, qb, VSS |
+| MN_RDS | X6 | Z, RE, nrd |
+| MP_RDD | X15 | prd, qb, VDD |
+| MP_RDS | X0 | Z, re_n, prd |
 
-The swapped copy exchanges the gate nets within each stack and changes nothing else: X10 qb to RE, X7 RE to qb, X1 qb to re_n, X5 re_n to qb. qb then drives the device next to Z and the select drives the device next to the rail. Diffusion areas and parasitic capacitors stay those of the built layout.
+The swapped copy exchanges the gate nets within each stack and changes nothing else: X14 qb to RE, X6 RE to qb, X15 qb to re_n, X0 re_n to qb. qb then drives the device next to Z and the select drives the device next to the rail. Diffusion areas and parasitic capacitors stay those of the built layout.
 
 The benches are:
 
@@ -29,7 +29,7 @@ In every arc the measured input arrives last. For a data arc the select is alrea
 
 While neither stack drives Z, Z is held at a rail through an ideal switch (1 ohm on, 1 Tohm off), as another driver on a shared read line would hold it. The switch opens 100 ps before the next arc. It was added because an earlier version of the script, without it, left Z floating, and the data edges coupled Z past the rails and slowed the select arcs that followed. Those figures are not reproduced by the committed script and are not quoted here.
 
-Every measure must be printed exactly once and parse as a number. Z must be within 0.12 V of its starting rail just before the input edge and of the opposite rail 300 ps after it, and the delay must lie between 0 and 300 ps. Each run is stopped by a `stop when` condition, as in the note Write skew in the latch bit, because ngspice 45 with the PSP model sometimes fails to converge on the final time point. The time step is limited to 0.5 ps. A rerun with `--step 0.1` printed the same table.
+Every measure must be printed exactly once and parse as a number. Z must be within 0.12 V of its starting rail just before the input edge and of the opposite rail 300 ps after it, and the delay must lie between 0 and 300 ps. Each run is stopped by a `stop when` condition, as in the note Write skew in the latch bit, because ngspice 45 with the PSP model sometimes fails to converge on the final time point. The time step is limited to 0.5 ps.
 
 ## Results
 
@@ -37,26 +37,28 @@ Every measure must be printed exactly once and parse as a number. Z must be with
 
 | bench | copy | Z edge | input | input to Z (ps) | select to Z (ps) | difference (ps) | input slower |
 |---|---|---|---|---|---|---|---|
-| plan | built | rise | D | 116.1 | 48.7 | +67.4 | yes |
-| plan | swapped | rise | D | 104.5 | 53.6 | +50.9 | yes |
-| plan | built | fall | D | 106.3 | 22.4 | +83.9 | yes |
-| plan | swapped | fall | D | 99.5 | 27.5 | +72.0 | yes |
-| cut | built | rise | data gate | 43.5 | 29.2 | +14.3 | yes |
-| cut | swapped | rise | data gate | 34.1 | 33.6 | +0.5 | yes |
-| cut | built | fall | data gate | 34.1 | 22.5 | +11.6 | yes |
-| cut | swapped | fall | data gate | 26.9 | 26.4 | +0.5 | yes |
-| split | built | rise | data gate | 33.5 | 31.0 | +2.5 | yes |
-| split | swapped | rise | data gate | 31.0 | 33.5 | -2.5 | no |
-| split | built | fall | data gate | 27.3 | 24.2 | +3.1 | yes |
-| split | swapped | fall | data gate | 24.2 | 26.4 | -2.2 | no |
+| plan | built | rise | D | 107.6 | 44.1 | +63.5 | yes |
+| plan | swapped | rise | D | 95.3 | 48.9 | +46.4 | yes |
+| plan | built | fall | D | 97.2 | 22.1 | +75.1 | yes |
+| plan | swapped | fall | D | 89.9 | 27.7 | +62.2 | yes |
+| cut | built | rise | data gate | 42.5 | 26.8 | +15.7 | yes |
+| cut | swapped | rise | data gate | 32.5 | 31.2 | +1.3 | yes |
+| cut | built | fall | data gate | 33.5 | 22.5 | +11.0 | yes |
+| cut | swapped | fall | data gate | 25.8 | 26.4 | -0.6 | no |
+| split | built | rise | data gate | 32.4 | 29.6 | +2.8 | yes |
+| split | swapped | rise | data gate | 29.6 | 32.4 | -2.8 | no |
+| split | built | fall | data gate | 26.6 | 24.0 | +2.6 | yes |
+| split | swapped | fall | data gate | 23.2 | 26.3 | -3.1 | no |
+
+On the first layout of ix_lat_x1 (q and qb crossing the middle rail on Metal2), the same script gave D to Z slower than RE to Z by 51 to 84 ps on both copies, the cut bench passed the swapped copy by 0.5 ps on both edges, and the split bench gave +2.5 and +3.1 ps built and -2.5 and -2.2 ps swapped.
 
 ## Discussion
 
-Case 2 holds. D to Z is 51 to 84 ps slower than RE to Z on both copies, so the planned comparison passes with the stacks swapped.
+Case 2 holds on both layouts. On the redrawn cell D to Z is 46 to 75 ps slower than RE to Z on both copies, so the planned comparison passes with the stacks swapped.
 
-The suggested bench does not tell the two copies apart either. On the swapped copy the data gate is still slower than RE, by 0.5 ps on both edges. In this bench the data gate switches both stacks at once, as qb does in the cell. A likely cause, not measured here, is the stack that turns off, which still conducts during the 31 ps ramp and fights the one that turns on. The select arcs start with the other stack already off. Compared with the split bench, the data arcs of the cut bench are 2.7 to 10.0 ps slower and the select arcs move by at most 1.8 ps. That asymmetry is larger than the effect of the order itself.
+The suggested bench does not tell the two copies apart either. On the swapped copy of the redrawn cell the data gate is still slower than RE on the rising edge, by 1.3 ps, and faster by 0.6 ps on the falling edge. On the first layout it was slower by 0.5 ps on both edges. In this bench the data gate switches both stacks at once, as qb does in the cell. A likely cause, not measured here, is the stack that turns off, which still conducts during the 31 ps ramp and fights the one that turns on. The select arcs start with the other stack already off. Compared with the split bench, the data arcs of the cut bench on the redrawn cell are 2.6 to 10.1 ps slower and the select arcs move by at most 2.8 ps. That asymmetry is larger than the effect of the order itself.
 
-With each stack measured alone, the comparison flips. The bottom input is slower by 2.5 and 3.1 ps on the built copy, and the data gate, now on top, is faster by 2.5 and 2.2 ps on the swapped one. The whole effect of the order is therefore about 5 ps at this corner, slew and load, with about half of it on each side of zero.
+With each stack measured alone, the comparison flips. On the redrawn cell the bottom input is slower by 2.8 and 2.6 ps on the built copy, and the data gate, now on top, is faster by 2.8 and 3.1 ps on the swapped one. The whole effect of the order is therefore about 5 ps at this corner, slew and load, with about half of it on each side of zero.
 
 For the stack-order bench of storage cells this means:
 
@@ -64,7 +66,7 @@ For the stack-order bench of storage cells this means:
 - The bench has to cut the stored node from the data gate in its copy of the netlist and measure each stack alone, with the other stack held off, Z held at the starting rail until shortly before the edge, and both select polarities driven directly.
 - The margin is only 2 to 3 ps. The check should be "bottom input slower", with no added margin in either direction, and it should be rerun at a finer time step before a result close to zero is trusted.
 
-As a rough check against another bench, the plan bench's RE to Z rise (48.7 ps) exceeds its fall (22.4 ps) by 26.3 ps. The rise passes the cell's RE_N inverter and the PMOS stack, the fall only the NMOS stack, and the WE to WE_N inverter of the same size takes 23.0 to 24.5 ps at tt in the note Write skew in the latch bit. The two agree to within the difference between the stacks, which is enough to rule out a factor of 2 or a swapped edge.
+As a rough check against another bench, the plan bench's RE to Z rise on the redrawn cell (44.1 ps) exceeds its fall (22.1 ps) by 22.0 ps (26.3 ps on the first layout). The rise passes the cell's RE_N inverter and the PMOS stack, the fall only the NMOS stack, and the WE to WE_N inverter of the same size takes 23.0 to 24.5 ps at tt in the note Write skew in the latch bit. The inverter of the write-skew note is the schematic's, with no wiring, so the two agree only to within the wiring and the difference between the stacks, which is still enough to rule out a factor of 2 or a swapped edge.
 
 ## Not simulated
 
@@ -76,4 +78,4 @@ As a rough check against another bench, the plan bench's RE to Z rise (48.7 ps) 
 
 ## Reproducing
 
-The table was printed by `python3 benches/stack_order/run.py`, run from the repository root with build/extracted/ix_lat_x1.spice in place (`signoff extract signoff/ixbank.toml ix_lat_x1` writes it). It writes six decks and their logs under benches/stack_order/run/, runs two ngspice processes at a time, and took 4 to 7 s of wall time here. `python3 -m unittest` in benches/stack_order runs the tests of the netlist edits, the stimulus check and the log parser.
+The table was printed by `python3 benches/stack_order/run.py`, run from the repository root with build/extracted/ix_lat_x1.spice in place (`signoff extract signoff/ixbank.toml ix_lat_x1` writes it). It writes six decks and their logs under benches/stack_order/run/, runs two ngspice processes at a time, and took 6 s of wall time here on the redrawn cell. A rerun with `--step 0.1` (24 s) moved no entry by more than 0.1 ps. `python3 -m unittest` in benches/stack_order runs the tests of the netlist edits, the stimulus check and the log parser.

@@ -6,7 +6,7 @@ Case C1 in the second round of the design review says that a setup time measured
 
 ## Bench
 
-The latch core is the schematic netlist of ix_lat_x1 (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um, NMOS W = 0.64 um, PMOS W = 0.92 um), with RE held low and Z loaded by 5 fF. The array-bit bench drives WE and we_n directly. The ix_lat_x1 bench adds the local inverter (MN_WEN, MP_WEN) and drives WE alone.
+Both benches build the cell from its committed schematic, cdl/ix_lat_x1.cdl (sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um, NMOS W = 0.64 um, PMOS W = 0.92 um), with RE held low and Z loaded by 5 fF. The ix_lat_x1 bench uses the cell as it is and drives WE alone. The array-bit bench uses a copy with the local inverter (MN_WEN, MP_WEN) removed and we_n made a port, and drives WE and we_n directly as WWL and WWL_N.
 
 - D, WE (WWL) and WWL_N are ideal sources with 18.6 ps edges (20 to 80 %, a 31 ps linear ramp).
 - WE is high from the start with D at the old value, so the bit starts out holding the old value. D moves to the new value a time t before the 50 % point of the WE fall.
@@ -66,4 +66,4 @@ The local inverter puts ix_lat_x1 at s = -delay, and its setup agrees with the a
 
 ## Reproducing
 
-The figures above were printed by `python3 benches/write_skew/run.py`, run from the repository root. It writes its decks and logs under benches/write_skew/run/ and took under a minute of wall time here (55 s in the last run), with two ngspice processes at a time. `python3 -m unittest` in benches/write_skew runs the tests of the log parser and the bracket check.
+The figures above were printed by `python3 benches/write_skew/run.py`, run from the repository root. It writes its decks and logs under benches/write_skew/run/ and took under a minute of wall time here (46 s in the last run, after the bench moved to the committed schematic), with two ngspice processes at a time. That run printed the same tables as the earlier typed netlist to 0.1 ps. The redraw of ix_lat_x1 changed no device, so the schematic and these figures are the same for both layouts. This note simulates the schematic only, not the extracted layout. `python3 -m unittest` in benches/write_skew runs the tests of the schematic reader, the array-bit edit, the log parser and the bracket check.
