@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -76,6 +78,21 @@ class SimulateTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(ngspice_run.BenchError):
                 ngspice_run.simulate(Path(folder), "broken", "broken deck\n.control\nquit 3\n.endc\n.end\n")
+
+
+class BenchScriptTest(unittest.TestCase):
+
+    def test_each_bench_without_kit_exits_with_error(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        for bench in ("write_skew", "stack_order"):
+            script = Path(__file__).resolve().parent / bench / "run.py"
+            with self.subTest(bench), tempfile.TemporaryDirectory() as folder:
+                done = subprocess.run([sys.executable, str(script), "--folder", f"{folder}/run"],
+                                      env=environment, capture_output=True, text=True, timeout=60)
+                self.assertEqual(done.returncode, 1)
+                self.assertRegex(done.stderr, "^error: model library not found: PDK_ROOT is not set")
+                self.assertEqual(done.stdout, "")
+                self.assertFalse((Path(folder) / "run").exists())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -358,16 +356,6 @@ class StudyTest(unittest.TestCase):
                     os.environ["PDK_ROOT"] = root
                 with self.subTest(root), self.assertRaisesRegex(run.BenchError, "PDK_ROOT"):
                     run.study(Path(folder) / "run", netlist)
-            self.assertFalse((Path(folder) / "run").exists())
-
-    def test_run_without_kit_exits_with_error(self):
-        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
-        with tempfile.TemporaryDirectory() as folder:
-            done = subprocess.run([sys.executable, str(run.HERE / "run.py"), "--folder", f"{folder}/run"],
-                                  env=environment, capture_output=True, text=True, timeout=60)
-            self.assertEqual(done.returncode, 1)
-            self.assertRegex(done.stderr, "^error: model library not found: PDK_ROOT is not set")
-            self.assertEqual(done.stdout, "")
             self.assertFalse((Path(folder) / "run").exists())
 
 
