@@ -12,7 +12,7 @@ define stage
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all generator views commit-views rules-table unit-tests pin-access extract signoff test clean
+.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract signoff test clean
 
 all: views
 
@@ -32,6 +32,13 @@ unit-tests:
 	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
 	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done)
 
+# Test cases that fail and stay in as listed misses (signoff/pending, ixbank-miss rows).
+# Their result is printed and does not stop the run.
+listed-misses:
+	@echo "== listed misses"; \
+	if $(CARGO) test --release --locked -q -p sizer -- --ignored 2>&1 | grep -E "^test .* (ok|FAILED)$$|expected"; \
+	then echo "== listed misses: printed above, not gating"; else echo "== listed misses: none ran"; exit 1; fi
+
 # Every signal pin reached by the platform's router at each Metal2 track phase and flip
 pin-access: views
 	$(call stage,pin access,python3 benches/pin_access/run.py --site $(VIEWS)/lef/ixbank_site.lef $(CELLS:%=$(VIEWS)/lef/%.lef))
@@ -43,7 +50,7 @@ signoff: extract
 	@echo "== pending items (signoff/pending)"; cat signoff/pending
 	$(call stage,signoff run,$(SIGNOFF) run $(CONFIG))
 
-test: unit-tests pin-access signoff
+test: unit-tests listed-misses pin-access signoff
 
 clean:
 	rm -rf build

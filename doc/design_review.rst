@@ -71,7 +71,7 @@ First round
      - medium
      - A spec load of ``nan`` or ``inf`` passes a check for zero or less, and the sizer then gives 0 or usize::MAX stages.
      - A load must be finite and inside its kind's stated range, and the error names the file and the key.
-     - Built. ``cargo test -p topology --test spec``: ``load_nan_fails``, ``load_infinity_fails``, ``load_negative_infinity_fails``, ``load_just_below_range_fails``, ``load_just_above_range_fails``, ``load_at_both_ends_passes``, ``load_range_follows_kind``.
+     - Built. ``cargo test -p topology --test spec``: ``load_nan_fails``, ``load_infinity_fails``, ``load_negative_infinity_fails``, ``load_just_below_range_fails``, ``load_just_above_range_fails``, ``load_at_both_ends_passes``, ``load_range_follows_kind``. The sizer refuses the same values on its own (``cargo test -p sizer``: ``positive_refuses_zero_negative_nan_and_infinity``, ``load_takes_the_smallest_positive_value_and_refuses_zero``, ``widths_refuse_zero_negative_nan_and_infinity``, ``every_value_refuses_zero_negative_nan_and_infinity``), so a stage count is never computed from NaN or infinity.
    * - DR12
      - medium
      - A 20 ps time step moves one table entry by 1.3 ps against a 5 ps step, close to the 2 ps limit.

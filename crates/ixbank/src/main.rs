@@ -5,6 +5,7 @@ use std::process::ExitCode;
 use cells::{Template, CELLS, SITE_NAME};
 use geom::{antenna_areas, write_gds, LayerMap};
 use rules::Rules;
+use sizer::{Gate, Network, Technology};
 use views::{cell_lef, site_lef, Direction, PinSpec, PinUse, SiteSpec};
 
 const USAGE: &str = "\
@@ -14,6 +15,7 @@ usage: ixbank COMMAND [--to DIR]
   gds CELL       write build/gds/CELL.gds and print the cell's area
   lef CELL       write lef/CELL.lef from the drawn cell
   site           write lef/ixbank_site.lef
+  size SPEC      print the sized path of a spec file (specs/CELL.toml), no file written
   all            every view of every cell, and the site
 --to DIR puts the committed views (rules, cdl, lef) under DIR instead of the project root.";
 
@@ -39,10 +41,15 @@ fn parse(args: &[String]) -> Result<Options, String> {
         index += 1;
     }
     let command = positional.first().cloned().ok_or("no command given")?;
-    let needs_cell = matches!(command.as_str(), "cdl" | "gds" | "lef");
+    let needs_cell = matches!(command.as_str(), "cdl" | "gds" | "lef" | "size");
     let cell = positional.get(1).cloned();
     if needs_cell && cell.is_none() {
-        return Err(format!("{command} needs a cell name"));
+        let what = if command == "size" {
+            "a spec file"
+        } else {
+            "a cell name"
+        };
+        return Err(format!("{command} needs {what}"));
     }
     if positional.len() > if needs_cell { 2 } else { 1 } {
         return Err(format!("too many arguments for {command}"));
@@ -176,6 +183,94 @@ fn site(to: &Path) -> Result<(), String> {
     write(&to.join("lef/ixbank_site.lef"), &text)
 }
 
+// SIZED PATH
+// ix_lat_x1 reads from RE through the local RE_N inverter (fixed at its drawn size) into
+// MP_RDS, the top of the PMOS read stack that drives Z. Input 0 of the read stage is
+// re_n, 1 is qb and 2 is RE.
+fn read_path(spec: &topology::Spec) -> Result<sizer::Path, String> {
+    if spec.kind != topology::Kind::Latch {
+        return Err(format!(
+            "{}: kind {} has no sized path yet",
+            spec.file, spec.kind
+        ));
+    }
+    let (pmos, nmos) = (spec.devices.pmos_width_um, spec.devices.nmos_width_um);
+    let stack = |top: usize, bottom: usize, width: f64| {
+        Network::Series(vec![
+            Network::device(top, width),
+            Network::device(bottom, width),
+        ])
+    };
+    let gates = vec![
+        Gate::inverter(pmos, nmos).map_err(|e| e.to_string())?,
+        Gate::new("read stack", stack(0, 1, pmos), stack(2, 1, nmos)).map_err(|e| e.to_string())?,
+    ];
+    sizer::Path::new(gates, spec.load_ff).map_err(|e| e.to_string())
+}
+
+fn device_widths(network: &Network) -> Vec<f64> {
+    match network {
+        Network::Device { width, .. } => vec![*width],
+        Network::Series(parts) | Network::Parallel(parts) => {
+            parts.iter().flat_map(device_widths).collect()
+        }
+    }
+}
+
+fn joined(widths: &[f64]) -> String {
+    let words: Vec<String> = widths.iter().map(|width| format!("{width:.2}")).collect();
+    words.join(" ")
+}
+
+fn size_report(spec: &topology::Spec) -> Result<String, String> {
+    let technology = Technology::chapter();
+    let sized = sizer::size_path(&read_path(spec)?, &technology).map_err(|e| e.to_string())?;
+    let gains = sized.path.gains(&technology).map_err(|e| e.to_string())?;
+    let mut lines = vec![
+        format!("{}: read path RE to Z, load {} fF", spec.cell, spec.load_ff),
+        format!(
+            "technology: placeholder from Logical effort and path sizing, not calibrated \
+             for SG13G2 (Rp/Rn {}, {} fF/um, tau_inv {} ps, parasitic {} tau_inv)",
+            technology.strength_ratio,
+            technology.cap_per_width,
+            technology.tau_inv,
+            technology.parasitic
+        ),
+        format!(
+            "F {:.3}, N-hat {:.2}, {} stages ({} inverters added at the load)",
+            sized.path_effort,
+            sized.estimate,
+            gains.len(),
+            sized.added_inverters
+        ),
+        "stage  gate        gain   PMOS um      NMOS um".to_string(),
+    ];
+    for (index, (stage, gain)) in sized.path.stages().iter().zip(&gains).enumerate() {
+        let gate = stage.gate();
+        lines.push(format!(
+            "{:<6} {:<11} {:<6.3} {:<12} {}{}",
+            index + 1,
+            gate.name(),
+            gain,
+            joined(&device_widths(gate.pull_up())),
+            joined(&device_widths(gate.pull_down())),
+            if index == 0 { "  (fixed)" } else { "" }
+        ));
+    }
+    lines.push(format!(
+        "predicted delay {:.3} tau_inv ({:.1} ps at the placeholder tau_inv)",
+        sized.delay,
+        sized.delay * technology.tau_inv
+    ));
+    Ok(lines.join("\n"))
+}
+
+fn size(spec_path: &Path) -> Result<(), String> {
+    let spec = topology::load_spec(spec_path, &load_rules()?).map_err(|e| e.to_string())?;
+    println!("{}", size_report(&spec)?);
+    Ok(())
+}
+
 fn rules_table(to: &Path) -> Result<(), String> {
     let root = rules::kit_root().map_err(|e| e.to_string())?;
     let table = Rules::from_kit(&root).map_err(|e| e.to_string())?;
@@ -202,6 +297,7 @@ fn run(options: &Options) -> Result<(), String> {
         "gds" => known(cell).and_then(|_| gds(cell)),
         "lef" => known(cell).and_then(|_| lef(cell, to)),
         "site" => site(to),
+        "size" => size(Path::new(cell)),
         "all" => {
             for cell in CELLS {
                 cdl(cell, to)?;
@@ -246,6 +342,81 @@ mod tests {
         let netlist = topology::netlist(&spec).unwrap();
         let drawn = cells::draw(&netlist, &rules).unwrap();
         lef_text(&drawn, &netlist, &rules).unwrap()
+    }
+
+    fn latch_spec() -> topology::Spec {
+        let rules = Rules::load(&root().join(rules::TABLE_PATH)).unwrap();
+        topology::load_spec(&root().join("specs/ix_lat_x1.toml"), &rules).unwrap()
+    }
+
+    // Stage 1 is the drawn RE_N inverter, stage 2 the read stack sized for the same gain.
+    #[test]
+    fn latch_read_path_is_sized_from_the_drawn_inverter() {
+        let spec = latch_spec();
+        let technology = Technology::chapter();
+        let sized = sizer::size_path(&read_path(&spec).unwrap(), &technology).unwrap();
+        assert_eq!(sized.added_inverters, 0);
+        let stages = sized.path.stages();
+        assert_eq!(stages.len(), 2);
+        assert_eq!(device_widths(stages[0].gate().pull_up()), [0.92]);
+        assert_eq!(device_widths(stages[0].gate().pull_down()), [0.64]);
+        let gains = sized.path.gains(&technology).unwrap();
+        assert!((gains[0] / gains[1] - 1.0).abs() < 1e-9, "{gains:?}");
+
+        // F by hand: the drawn inverter is held to its PFET, 0.92/0.46 um, so g = 1.56/1.38;
+        // re_n gates one PFET of a stack of two, so g = 4/3; H = 10 fF / (2 fF/um * 1.56 um).
+        let by_hand = 1.56 / 1.38 * 4.0 / 3.0 * 10.0 / (2.0 * 1.56);
+        assert!(
+            (sized.path_effort / by_hand - 1.0).abs() < 1e-9,
+            "{}",
+            sized.path_effort
+        );
+
+        let read_pmos = device_widths(stages[1].gate().pull_up());
+        assert_eq!(read_pmos.len(), 2);
+        assert_eq!(read_pmos[0], read_pmos[1]);
+        let re_n_load = technology.cap_per_width * read_pmos[0];
+        assert!((re_n_load / (2.0 * 1.38) - gains[0]).abs() < 1e-9);
+    }
+
+    #[test]
+    fn size_report_names_the_placeholder_technology() {
+        let text = size_report(&latch_spec()).unwrap();
+        assert!(
+            text.starts_with("ix_lat_x1: read path RE to Z, load 10 fF"),
+            "{text}"
+        );
+        assert!(text.contains("placeholder"), "{text}");
+        assert!(text.contains("Rp/Rn 2, 2 fF/um, tau_inv 48 ps"), "{text}");
+        assert!(
+            text.contains("2 stages (0 inverters added at the load)"),
+            "{text}"
+        );
+    }
+
+    #[test]
+    fn kind_without_a_path_is_an_error_naming_it() {
+        let rules = Rules::load(&root().join(rules::TABLE_PATH)).unwrap();
+        let text = std::fs::read_to_string(root().join("specs/ix_lat_x1.toml"))
+            .unwrap()
+            .replace("kind = \"latch\"", "kind = \"wldrv\"");
+        let spec = topology::parse_spec(&text, "case.toml", &rules).unwrap();
+        let error = read_path(&spec).unwrap_err();
+        assert_eq!(error, "case.toml: kind wldrv has no sized path yet");
+    }
+
+    #[test]
+    fn size_needs_a_spec_file() {
+        let args = vec!["size".to_string()];
+        assert_eq!(
+            parse(&args).err().as_deref(),
+            Some("size needs a spec file")
+        );
+        let args = vec!["size".to_string(), "specs/ix_lat_x1.toml".to_string()];
+        assert_eq!(
+            parse(&args).unwrap().cell.as_deref(),
+            Some("specs/ix_lat_x1.toml")
+        );
     }
 
     fn antenna_lines(text: &str, pin: &str) -> Vec<String> {

@@ -35,7 +35,7 @@ The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. T
 
 | folder | contents |
 |---|---|
-| `crates/` | rules, geom, topology, cells, views and the `ixbank` command |
+| `crates/` | rules, geom, sizer, topology, cells, views and the `ixbank` command |
 | `specs/` | one spec per cell |
 | `rules/sg13g2.toml` | rules table, written by `ixbank rules` from the kit |
 | `cdl/`, `lef/` | committed views, written by `ixbank` |
@@ -43,3 +43,4 @@ The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. T
 | `benches/` | ngspice studies and the OpenROAD pin-access bench |
 | `doc/` | design notes and the design review table |
 | `tests/cases/` | test inputs written for this project |
+| `tests/faults/` | planted faults, patches that signoff applies to a copy |
