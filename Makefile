@@ -12,7 +12,7 @@ define stage
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract signoff test clean
+.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract charz bench-charz signoff test clean
 
 all: views
 
@@ -23,12 +23,14 @@ generator:
 views: generator
 	$(call stage,generate,$(IXBANK) all --to $(VIEWS) && $(IXBANK) rules --to $(VIEWS))
 
-# Refreshes the committed views after a change to the generator
-commit-views: generator
+# Refreshes the committed views after a change to the generator or the characterisation
+commit-views: extract
 	$(IXBANK) all
 	$(IXBANK) rules
+	for cell in $(CELLS); do $(IXBANK) charz $$cell && $(IXBANK) verilog $$cell || exit 1; done
 
-unit-tests:
+# The characterisation tests run ngspice on the extracted netlist
+unit-tests: extract
 	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
 	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done)
 
@@ -46,7 +48,17 @@ pin-access: views
 extract: views
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG) $(CELLS))
 
-signoff: extract
+# Liberty at both corners from the extracted netlist, and Verilog from the typical Liberty
+charz: extract
+	$(call stage,characterise,for cell in $(CELLS); do $(IXBANK) charz $$cell --to $(VIEWS) && $(IXBANK) verilog $$cell --to $(VIEWS) || exit 1; done)
+
+# Wall time of the characterisation alone, on every core the machine gives
+bench-charz: extract
+	@echo "cores: $$(nproc)"; start=$$(date +%s); \
+	for cell in $(CELLS); do $(IXBANK) charz $$cell --to build/bench-charz || exit 1; done; \
+	echo "characterisation of $(CELLS) at tt and ss: $$(( $$(date +%s) - start )) s"
+
+signoff: charz
 	@echo "== pending items (signoff/pending)"; cat signoff/pending
 	$(call stage,signoff run,$(SIGNOFF) run $(CONFIG))
 

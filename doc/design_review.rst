@@ -51,7 +51,7 @@ First round
      - high
      - Characterisation as first planned takes 24 to 42 minutes on 2 cores, and CI would reach 75 minutes.
      - The slowest side state is searched at the grid's corners only, bisection starts from its neighbour, windows follow slew and load, and the time step is the coarsest within 1 ps of a 1 ps reference.
-     - Not built. charz and ``make bench-charz`` will carry the measurement. Pending as ``ixbank-plan:DR7``.
+     - Built for ix_lat_x1: side states at the four corners (``worst.rs``), searches started from their neighbour, windows from slew and load, steps checked against a 1 ps reference. ``ixbank charz ix_lat_x1`` at tt and ss took 135 s of wall time on 2 cores (374 ngspice processes, 1,876 table entries, 144 searches with 830 bisection steps), above the 109 s share per cell of the 20-minute budget. ``make bench-charz`` prints the figure. Pending as ``ixbank-plan:DR7`` until it is measured on ix_rdmux4_x1 and the budget table is corrected.
    * - DR8
      - high
      - Area goals against a NAND2 and a buffer cannot be met by a driver with both polarities, nor by a five-input match AND against and4_1.
@@ -76,7 +76,7 @@ First round
      - medium
      - A 20 ps time step moves one table entry by 1.3 ps against a 5 ps step, close to the 2 ps limit.
      - The step is chosen per arc against a 1 ps reference, held by a test on one arc per cell kind.
-     - Not built. charz will carry the test. Pending as ``ixbank-plan:DR12``.
+     - Built. ``cargo test -p charz --test ngspice``: ``time_step_holds_the_d_to_z_arc_within_1_ps_of_a_1_ps_reference`` runs all 49 points of the D to Z arc at tt; the worst difference is 0.62 ps (a 50 ps cap on the step gives 1.25 ps and fails). Each later cell kind adds its own arc to this test.
 
 Second round
 ------------
@@ -106,7 +106,7 @@ The second round's cases were found by reading the plan. We ran the shortest sim
    * - C4
      - Five halvings from a 64 ps bracket centred on the neighbour's setup cannot reach a true value more than 32 ps away, and the search then ends at the bracket's edge with an optimistic result and no error.
      - Held by reading (the arithmetic of the planned search). The write-skew bench already simulates both ends of its bracket and stops with an error when they agree.
-     - Not built yet. charz must simulate both ends of each bracket first, widen it until one end passes and the other fails, stop the cell when a count limit is reached, and count these runs in the budget. Pending as ``ixbank-plan:C4``.
+     - Built. ``cargo test -p charz bracket``: ``bracket_ends_are_simulated_first``, ``bracket_widens_to_a_boundary_far_from_the_neighbour``, ``bracket_whose_ends_agree_after_the_limit_fails``, ``bracket_halving_limit``. The planted fault tests/faults/charz_no_bracket_ends.patch (the search skips the end runs) is caught in ``signoff run``. The characterisation of ix_lat_x1 ran 346 bracket runs (288 end runs, 58 doublings) in its 144 searches.
 
 Routed trial of the first ix_lat_x1
 -----------------------------------
@@ -182,3 +182,5 @@ The template and the second-round fixes were read once more after the routed tri
      - Two gate crossings at the contacted pitch leave a tap piece of 0.072 um², under Act.d and with no room for a contact.
      - Tap pieces between gaps are at least 0.41 um long (Act.d over the strip height, and a contact with Cnt.c), and closer crossings share one gap.
      - ``cargo test -p cells``: ``piece_of_the_shortest_length_stays_and_one_step_shorter_goes``, ``gap_near_a_side_edge_runs_to_the_edge``, ``middle_strip_is_cut_around_each_crossing``, ``crossing_outside_the_cell_or_no_piece_left_fails``. The redrawn ix_lat_x1 has seven crossings in one gap and passes the kit's DRC.
+
+One point that this review found sound does not hold in charz. A ``stop when`` condition set in a control loop carries over to the next transient unless it is deleted: without ``delete all`` it halted a later run at 1.01 ns. charz deletes it, runs ``op`` (so that the new stop is not refused as lying in the past) and sets the stop again before each transient, and its log parser requires one halt per transient (``cargo test -p charz``, ``garbled_or_faulty_logs_fail``).

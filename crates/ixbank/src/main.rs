@@ -6,7 +6,8 @@ use cells::{Template, CELLS, SITE_NAME};
 use geom::{antenna_areas, write_gds, LayerMap};
 use rules::Rules;
 use sizer::{Gate, Network, Technology};
-use views::{cell_lef, site_lef, Direction, PinSpec, PinUse, SiteSpec};
+use views::liberty::PinDirection;
+use views::{cell_lef, site_lef, Direction, PinSpec, PinUse, SiteSpec, TablePoint};
 
 const USAGE: &str = "\
 usage: ixbank COMMAND [--to DIR]
@@ -16,23 +17,47 @@ usage: ixbank COMMAND [--to DIR]
   lef CELL       write lef/CELL.lef from the drawn cell
   site           write lef/ixbank_site.lef
   size SPEC      print the sized path of a spec file (specs/CELL.toml), no file written
+  verilog CELL   write verilog/CELL.v from lib/ixbank_tt_1p20V_25C.lib, timed at the spec's load
+  charz CELL [--corner tt|ss] [--jobs N]  characterise build/extracted/CELL.spice into lib/LIBRARY_CORNER.lib
   all            every view of every cell, and the site
---to DIR puts the committed views (rules, cdl, lef) under DIR instead of the project root.";
+--to DIR puts the committed views (rules, cdl, lef, verilog) under DIR instead of the project root;
+verilog also reads its Liberty file from there.";
 
 struct Options {
     command: String,
     cell: Option<String>,
     to: PathBuf,
+    corner: Option<String>,
+    jobs: Option<usize>,
 }
 
 fn parse(args: &[String]) -> Result<Options, String> {
     let mut positional = Vec::new();
     let mut to = PathBuf::from(".");
+    let mut corner = None;
+    let mut jobs = None;
     let mut index = 0;
     while index < args.len() {
         if args[index] == "--to" {
             index += 1;
             to = PathBuf::from(args.get(index).ok_or("--to needs a folder")?);
+        } else if args[index] == "--corner" {
+            index += 1;
+            corner = Some(
+                args.get(index)
+                    .ok_or("--corner needs a corner name")?
+                    .clone(),
+            );
+        } else if args[index] == "--jobs" {
+            index += 1;
+            let count = args.get(index).ok_or("--jobs needs a count")?;
+            jobs = Some(
+                count
+                    .parse::<usize>()
+                    .ok()
+                    .filter(|n| *n > 0)
+                    .ok_or_else(|| format!("--jobs {count} is not a count above zero"))?,
+            );
         } else if args[index].starts_with('-') {
             return Err(format!("unknown option {}", args[index]));
         } else {
@@ -41,7 +66,10 @@ fn parse(args: &[String]) -> Result<Options, String> {
         index += 1;
     }
     let command = positional.first().cloned().ok_or("no command given")?;
-    let needs_cell = matches!(command.as_str(), "cdl" | "gds" | "lef" | "size");
+    let needs_cell = matches!(
+        command.as_str(),
+        "cdl" | "gds" | "lef" | "size" | "verilog" | "charz"
+    );
     let cell = positional.get(1).cloned();
     if needs_cell && cell.is_none() {
         let what = if command == "size" {
@@ -54,7 +82,18 @@ fn parse(args: &[String]) -> Result<Options, String> {
     if positional.len() > if needs_cell { 2 } else { 1 } {
         return Err(format!("too many arguments for {command}"));
     }
-    Ok(Options { command, cell, to })
+    if (corner.is_some() || jobs.is_some()) && command != "charz" {
+        return Err(format!(
+            "--corner and --jobs belong to charz, not {command}"
+        ));
+    }
+    Ok(Options {
+        command,
+        cell,
+        to,
+        corner,
+        jobs,
+    })
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -271,6 +310,152 @@ fn size(spec_path: &Path) -> Result<(), String> {
     Ok(())
 }
 
+// VERILOG FROM LIBERTY
+const TYPICAL_LIBERTY: &str = "lib/ixbank_tt_1p20V_25C.lib";
+
+fn verilog(cell: &str, to: &Path) -> Result<(), String> {
+    let liberty_path = to.join(TYPICAL_LIBERTY);
+    let liberty = fs::read_to_string(&liberty_path)
+        .map_err(|e| format!("{}: {e}", liberty_path.display()))?;
+    let spec_path = PathBuf::from(format!("specs/{cell}.toml"));
+    let spec = topology::load_spec(&spec_path, &load_rules()?).map_err(|e| e.to_string())?;
+    let model = verilog_model(&liberty, &spec, &netlist(cell)?)
+        .map_err(|e| format!("{}: {e}", liberty_path.display()))?;
+    write(&to.join(format!("verilog/{cell}.v")), &model)
+}
+
+// The Liberty cell must have the netlist's signal ports, each in its direction, before
+// a model is written from it. Delays are read at the spec's target load.
+fn verilog_model(
+    liberty: &str,
+    spec: &topology::Spec,
+    netlist: &topology::Netlist,
+) -> Result<String, String> {
+    let library = views::read_liberty_cells(liberty, &[&spec.cell]).map_err(|e| e.to_string())?;
+    let cell = &library.cells[0];
+    let mut signals = Vec::new();
+    for (port, direction) in netlist.ports.iter().zip(&netlist.directions) {
+        if *direction == topology::Direction::Supply {
+            continue;
+        }
+        signals.push(port.as_str());
+        let pin = cell
+            .pin(port)
+            .ok_or_else(|| format!("{} has no pin {port}", spec.cell))?;
+        let three_state = pin.three_state.is_some();
+        let fits = match direction {
+            topology::Direction::Input => pin.direction == PinDirection::Input,
+            topology::Direction::Output => pin.direction == PinDirection::Output && !three_state,
+            topology::Direction::Tristate => pin.direction == PinDirection::Output && three_state,
+            topology::Direction::Supply => false,
+        };
+        if !fits {
+            return Err(format!(
+                "pin {port} of {} is not {direction:?} as in the netlist",
+                spec.cell
+            ));
+        }
+    }
+    if let Some(extra) = cell
+        .pins
+        .iter()
+        .find(|p| !signals.contains(&p.name.as_str()))
+    {
+        return Err(format!(
+            "pin {} of {} is not a port of the netlist",
+            extra.name, spec.cell
+        ));
+    }
+    let point = TablePoint {
+        load: spec.load_ff / 1000.0,
+    };
+    views::write_verilog(cell, &point, &format!("ixbank verilog {}", spec.cell))
+        .map_err(|e| e.to_string())
+}
+
+// CHARACTERISATION
+const LIMITS_FILE: &str = "signoff/ixbank.limits.toml";
+const CELL_DESCRIPTIONS: &str = "crates/charz/cells";
+
+fn charz(cell: &str, corner: Option<&str>, jobs: Option<usize>, to: &Path) -> Result<(), String> {
+    let description = charz::Cell::load(&Path::new(CELL_DESCRIPTIONS).join(format!("{cell}.toml")))
+        .map_err(|e| e.to_string())?;
+    let netlist = charz::netlist::read_netlist(Path::new(&description.netlist), &description)
+        .map_err(|e| e.to_string())?;
+    let mut corners =
+        charz::corner::read_corners(Path::new(LIMITS_FILE)).map_err(|e| e.to_string())?;
+    if let Some(name) = corner {
+        corners.retain(|c| c.name == name);
+        if corners.is_empty() {
+            return Err(format!("{LIMITS_FILE} has no corner {name}"));
+        }
+    }
+    let workers = match jobs {
+        Some(count) => count,
+        None => std::thread::available_parallelism()
+            .map(|n| n.get())
+            .map_err(|e| format!("the number of cores is unknown ({e}); give --jobs"))?,
+    };
+    let request = charz::Request {
+        area: charz::cell::lef_area(&description.lef, cell).map_err(|e| e.to_string())?,
+        kit: charz::corner::kit_root().map_err(|e| e.to_string())?,
+        folder: charz::plan::folder(Path::new("."), cell),
+        cell: description,
+        netlist,
+        corners: corners.clone(),
+        workers,
+    };
+    let start = std::time::Instant::now();
+    let outcome = charz::characterise(&request).map_err(|e| e.to_string())?;
+    let seconds = start.elapsed().as_secs_f64();
+
+    for (corner, lib_cell) in corners.iter().zip(outcome.cells) {
+        let name = format!("{}_{}", request.cell.library, corner.suffix());
+        let path = to.join("lib").join(format!("{name}.lib"));
+        // Other cells of an existing library stay as they are.
+        let mut cells = match fs::read_to_string(&path) {
+            Ok(text) => views::read_liberty(&text)
+                .map_err(|e| format!("{}: {e}", path.display()))?
+                .cells
+                .into_iter()
+                .filter(|c| c.name != cell)
+                .collect(),
+            Err(_) => Vec::new(),
+        };
+        cells.push(lib_cell);
+        cells.sort_by(|a, b| a.name.cmp(&b.name));
+        let library = charz::library::library(&request.cell.library, corner, cells);
+        let text = views::write_liberty(&library, &format!("ixbank charz {cell}"))
+            .map_err(|e| e.to_string())?;
+        write(&path, &text)?;
+    }
+    let counts = &outcome.counts;
+    println!(
+        "charz {cell}: {seconds:.1} s on {workers} workers, {} rounds, {} ngspice processes, \
+{} transients and {} operating points; {} corner runs, {} swept runs ({} table entries), \
+{} capacitance runs, {} searches with {} bracket runs and {} bisection steps",
+        counts.rounds,
+        counts.processes,
+        counts.transients,
+        counts.operating_points,
+        counts.corner_runs,
+        counts.table_runs,
+        counts.table_points,
+        counts.capacitance_runs,
+        counts.searches,
+        counts.bracket_runs,
+        counts.bisection_steps
+    );
+    let rounds = &counts.round_seconds;
+    println!(
+        "charz {cell}: the first round (leakage, capacitance, side states at the table corners) took {:.1} s, the {} rounds of swept points and search steps after it {:.1} s",
+        rounds.iter().take(1).sum::<f64>(),
+        rounds.len().saturating_sub(1),
+        rounds.iter().skip(1).sum::<f64>()
+    );
+    Ok(())
+}
+
 fn rules_table(to: &Path) -> Result<(), String> {
     let root = rules::kit_root().map_err(|e| e.to_string())?;
     let table = Rules::from_kit(&root).map_err(|e| e.to_string())?;
@@ -298,6 +483,8 @@ fn run(options: &Options) -> Result<(), String> {
         "lef" => known(cell).and_then(|_| lef(cell, to)),
         "site" => site(to),
         "size" => size(Path::new(cell)),
+        "verilog" => known(cell).and_then(|_| verilog(cell, to)),
+        "charz" => charz(cell, options.corner.as_deref(), options.jobs, to),
         "all" => {
             for cell in CELLS {
                 cdl(cell, to)?;
@@ -416,6 +603,152 @@ mod tests {
         assert_eq!(
             parse(&args).unwrap().cell.as_deref(),
             Some("specs/ix_lat_x1.toml")
+        );
+    }
+
+    // A latch library with one table row at the first slew, so that each path delay
+    // is the entry of the load nearest the spec's 10 fF (the first, 0.001 pF).
+    fn latch_liberty(change: impl FnOnce(&mut views::liberty::LibCell)) -> String {
+        use views::liberty::{
+            Latch, Leakage, LibCell, LibPin, Library, Table, Timing, TimingSense, TimingType,
+        };
+        let table = |values: [f64; 2]| Table {
+            template: "DELAY_1x2".to_string(),
+            index_1: vec![0.0186],
+            index_2: vec![0.001, 0.0234],
+            values: vec![values.to_vec()],
+        };
+        let arc = |related: &str, timing_type, sense| Timing {
+            related_pin: related.to_string(),
+            timing_type,
+            timing_sense: Some(sense),
+            when: None,
+            cell_rise: Some(table([0.1, 0.12])),
+            rise_transition: Some(table([0.02, 0.05])),
+            cell_fall: Some(table([0.09, 0.11])),
+            fall_transition: Some(table([0.02, 0.04])),
+            rise_constraint: None,
+            fall_constraint: None,
+        };
+        let pin = |name: &str, direction| LibPin {
+            name: name.to_string(),
+            direction,
+            clock: false,
+            capacitance: 0.002,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: None,
+            three_state: None,
+            max_capacitance: None,
+            max_transition: None,
+            timings: Vec::new(),
+            powers: Vec::new(),
+        };
+        let mut z = pin("Z", PinDirection::Output);
+        z.function = Some("IQ".to_string());
+        z.three_state = Some("!RE".to_string());
+        z.timings = vec![
+            arc("D", TimingType::Combinational, TimingSense::PositiveUnate),
+            arc("WE", TimingType::RisingEdge, TimingSense::NonUnate),
+            arc(
+                "RE",
+                TimingType::ThreeStateEnable,
+                TimingSense::PositiveUnate,
+            ),
+            arc(
+                "RE",
+                TimingType::ThreeStateDisable,
+                TimingSense::NegativeUnate,
+            ),
+        ];
+        let mut cell = LibCell {
+            name: "ix_lat_x1".to_string(),
+            area: 45.36,
+            leakage: vec![Leakage {
+                when: "!D".to_string(),
+                value: 100.0,
+            }],
+            latch: Some(Latch {
+                state: "IQ".to_string(),
+                state_inverted: "IQN".to_string(),
+                enable: "WE".to_string(),
+                data_in: "D".to_string(),
+            }),
+            pins: vec![
+                z,
+                pin("D", PinDirection::Input),
+                pin("WE", PinDirection::Input),
+                pin("RE", PinDirection::Input),
+            ],
+        };
+        change(&mut cell);
+        let library = Library {
+            name: "ixbank_tt_1p20V_25C".to_string(),
+            process: 1.0,
+            voltage: 1.2,
+            temperature: 25.0,
+            cells: vec![cell],
+        };
+        views::write_liberty(&library, "ixbank test").unwrap()
+    }
+
+    fn latch_model(liberty: &str) -> Result<String, String> {
+        let spec = latch_spec();
+        verilog_model(liberty, &spec, &topology::netlist(&spec).unwrap())
+    }
+
+    #[test]
+    fn latch_model_is_timed_at_the_spec_load() {
+        let text = latch_model(&latch_liberty(|_| {})).unwrap();
+        assert!(
+            text.starts_with("// Written by ixbank verilog ix_lat_x1. Do not edit.\n"),
+            "{text}"
+        );
+        assert!(text.contains("load nearest 0.01 pF."), "{text}");
+        assert!(text.contains("    (D => Z) = (0.1, 0.09);\n"), "{text}");
+    }
+
+    #[test]
+    fn latch_model_needs_the_netlist_pins() {
+        let renamed = latch_liberty(|cell| {
+            cell.pins[3].name = "OE".to_string();
+            cell.pins[0].three_state = Some("!OE".to_string());
+            for timing in &mut cell.pins[0].timings[2..] {
+                timing.related_pin = "OE".to_string();
+            }
+        });
+        assert_eq!(
+            latch_model(&renamed).unwrap_err(),
+            "ix_lat_x1 has no pin RE"
+        );
+        let extra = latch_liberty(|cell| {
+            let mut clock = cell.pins[2].clone();
+            clock.name = "CLK".to_string();
+            cell.pins.push(clock);
+        });
+        assert_eq!(
+            latch_model(&extra).unwrap_err(),
+            "pin CLK of ix_lat_x1 is not a port of the netlist"
+        );
+        let driven = latch_liberty(|cell| {
+            cell.pins[0].three_state = None;
+            cell.pins[0].timings.truncate(2);
+        });
+        assert_eq!(
+            latch_model(&driven).unwrap_err(),
+            "pin Z of ix_lat_x1 is not Tristate as in the netlist"
+        );
+        let other = latch_liberty(|cell| cell.name = "ix_lat_x2".to_string());
+        let error = latch_model(&other).unwrap_err();
+        assert!(error.contains("has no cell ix_lat_x1"), "{error}");
+    }
+
+    #[test]
+    fn verilog_needs_a_cell_name() {
+        let args = vec!["verilog".to_string()];
+        assert_eq!(
+            parse(&args).err().as_deref(),
+            Some("verilog needs a cell name")
         );
     }
 

@@ -1,0 +1,717 @@
+use std::collections::BTreeMap;
+
+use crate::cell::{ArcKind, Cell, ConstraintKind, State};
+use crate::deck::{Bench, Point, Setup};
+use crate::grid::{LOADS_PF, SLEWS_NS};
+use crate::measure::{edge_timing, settled, stored_level, Edges, Trace};
+use crate::rounds::Done;
+use crate::wave::{ramp_of_slew, Stimulus, LEAD};
+use crate::{fail, Error};
+
+// TIME STEPS AND WINDOWS
+// A swept point's largest step is its predicted output slew over STEP_SHARE, and its
+// window follows the predicted delay and slew. The corner points that predict them use
+// bounds from the load alone.
+pub(crate) const STEP_SHARE: f64 = 8.0;
+pub(crate) const MIN_STEP: f64 = 1e-12;
+const MAX_STEP: f64 = 20e-12;
+const SETTLE_MARGIN: f64 = 150e-12;
+const CORNER_SETTLE: f64 = 1e-9;
+const CORNER_SETTLE_PER_FARAD: f64 = 0.08e-9 / 1e-15;
+const CORNER_SLEW: f64 = 20e-12;
+const CORNER_SLEW_PER_FARAD: f64 = 4e-12 / 1e-15;
+// The corner points only choose a side state and predict the sweep, so they take
+// larger steps than the sweep.
+const CORNER_MAX_STEP: f64 = 100e-12;
+
+const CAPACITANCE_SLEW: f64 = 0.0966e-9;
+const CAPACITANCE_SETTLE: f64 = 1e-9;
+const CAPACITANCE_STEP: f64 = 20e-12;
+const PASSIVE_SETTLE: f64 = 1e-9;
+const PASSIVE_STEP: f64 = 20e-12;
+const CONSTRAINT_SETTLE: f64 = 1e-9;
+const CONSTRAINT_STEP: f64 = 100e-12;
+const DISABLE_SETTLE: f64 = 1e-9;
+const DISABLE_STEP: f64 = 10e-12;
+
+// A driver is disabled below the first share of its current at the edge, and must be
+// below the second at the end of the window.
+const DISABLED_SHARE: f64 = 0.1;
+const OFF_SHARE: f64 = 0.02;
+
+pub(crate) const NS: f64 = 1e-9;
+pub(crate) const PF: f64 = 1e-12;
+
+// LEAKAGE
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Leak {
+    pub total: f64,  // W, from every source, the Liberty figure
+    pub supply: f64, // W, from the supply alone, taken off energies
+}
+
+pub(crate) fn read_leakage(
+    done: &Done,
+    cell: &Cell,
+    setup: &Setup,
+) -> Result<BTreeMap<State, Leak>, Error> {
+    let states = cell.states()?;
+    let vdd = setup.corner.vdd;
+    let trace = &done.trace;
+    let mut found = BTreeMap::new();
+    for (index, state) in states.iter().enumerate() {
+        let value = |name: String| -> Result<f64, Error> { trace.column(&name).map(|c| c[0]) };
+        let supply = -vdd * value(format!("i(v{}_{index})", cell.power.to_ascii_lowercase()))?;
+        let mut total = supply;
+        for (pin, level) in cell.inputs.iter().zip(&state.inputs) {
+            let volts = if *level { vdd } else { 0.0 };
+            total -= volts * value(format!("i(v_{}_{index})", pin.to_ascii_lowercase()))?;
+        }
+        for output in &cell.outputs {
+            let level = value(format!("v({}_{index})", output.name.to_ascii_lowercase()))?;
+            if let Some(expected) = cell.output_level(state, output)? {
+                if stored_level(level, vdd) != Some(expected) {
+                    return fail(format!(
+                        "{}: state {}: {} is {level:.3} V",
+                        done.name(),
+                        cell.describe(state),
+                        output.name
+                    ));
+                }
+            }
+        }
+        if let (Some(node), Some(stored)) = (&cell.state_net, state.stored) {
+            let level = value(format!("v(xdut_{index}.{})", node.to_ascii_lowercase()))?;
+            if stored_level(level, vdd) != Some(stored) {
+                return fail(format!(
+                    "{}: state {}: the stored node {node} is {level:.3} V",
+                    done.name(),
+                    cell.describe(state)
+                ));
+            }
+        }
+        if !(total >= 0.0 && supply.is_finite()) {
+            return fail(format!(
+                "{}: state {} draws {total:e} W",
+                done.name(),
+                cell.describe(state)
+            ));
+        }
+        found.insert(state.clone(), Leak { total, supply });
+    }
+    Ok(found)
+}
+
+// DELAY ARCS
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Prediction {
+    pub(crate) delay: f64,
+    pub(crate) slew: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct Segment {
+    pub(crate) before: State,
+    pub(crate) high: bool, // the output's level after an edge; before a disable
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct Window {
+    pub(crate) before: State,
+    pub(crate) after: State,
+    pub(crate) high: bool,
+    pub(crate) input_rises: bool,
+    pub(crate) from: f64,
+    pub(crate) to: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct EdgeResult {
+    pub(crate) delay: f64,
+    pub(crate) slew: f64,
+    pub(crate) energy: f64,
+}
+
+pub(crate) fn corner_bounds(load: f64, ramp: f64) -> (f64, f64) {
+    let settle = ramp + CORNER_SETTLE + CORNER_SETTLE_PER_FARAD * load;
+    let step = ((CORNER_SLEW + CORNER_SLEW_PER_FARAD * load) / STEP_SHARE)
+        .clamp(MIN_STEP, CORNER_MAX_STEP);
+    (settle, step)
+}
+
+/// The largest time step of a swept point, from its predicted output slew.
+pub(crate) fn swept_step(slew: f64) -> f64 {
+    (slew / STEP_SHARE).clamp(MIN_STEP, MAX_STEP)
+}
+
+/// How long after the input's 50% point a swept point's output has settled: an output
+/// that settles like an RC node is within 2% of its rail some 2.3 slews after its own
+/// 50% point.
+pub(crate) fn swept_settle(prediction: &Prediction) -> f64 {
+    1.2 * prediction.delay.max(0.0) + 3.0 * prediction.slew + SETTLE_MARGIN
+}
+
+pub(crate) fn loads(cell: &Cell, output: &str, load: f64) -> Vec<f64> {
+    cell.outputs
+        .iter()
+        .map(|o| {
+            if o.name == output {
+                load
+            } else {
+                LOADS_PF[0] * PF
+            }
+        })
+        .collect()
+}
+
+pub(crate) fn delay_point(
+    cell: &Cell,
+    arc_index: usize,
+    segments: &[Segment],
+    slew: f64,
+    load: f64,
+    predictions: Option<[Prediction; 2]>,
+) -> Result<(Point, Vec<Window>), Error> {
+    let arc = &cell.arcs[arc_index];
+    let ramp = ramp_of_slew(slew);
+    let mut stimulus = Stimulus::new(cell, &segments[0].before)?;
+    let mut windows = Vec::new();
+    let mut step = CORNER_MAX_STEP;
+    for segment in segments {
+        stimulus.go_to(&segment.before)?;
+        if arc.kind == ArcKind::Enable {
+            stimulus.preset(&arc.output, !segment.high)?;
+        }
+        let prediction = predictions.map(|p| p[usize::from(segment.high)]);
+        let start = stimulus.now + LEAD;
+        let input_rises = !stimulus.state.inputs[cell.input_index(&arc.related)?];
+        let edge = stimulus.edge(&arc.related, start + ramp / 2.0, ramp)?;
+        let to = match prediction {
+            Some(p) => {
+                step = step.min(swept_step(p.slew));
+                (edge.at + swept_settle(&p)).max(edge.end() + SETTLE_MARGIN)
+            }
+            None => {
+                let (settle, corner_step) = corner_bounds(load, ramp);
+                step = step.min(corner_step);
+                edge.end() + settle
+            }
+        };
+        windows.push(Window {
+            before: segment.before.clone(),
+            after: stimulus.state.clone(),
+            high: segment.high,
+            input_rises,
+            from: start - LEAD / 2.0,
+            to,
+        });
+        stimulus.now = to;
+    }
+    let label = format!(
+        "{}->{} {:?} from {}, slew {} ns, load {} pF",
+        arc.related,
+        arc.output,
+        arc.kind,
+        segments
+            .iter()
+            .map(|s| cell.describe(&s.before))
+            .collect::<Vec<_>>()
+            .join(" then "),
+        slew / NS,
+        load / PF
+    );
+    let point = Point {
+        bench: Bench::Drive,
+        label,
+        inputs: stimulus.inputs.clone(),
+        loads: loads(cell, &arc.output, load),
+        presets: stimulus.presets.clone(),
+        held: Vec::new(),
+        halt: stimulus.now,
+        step,
+    };
+    Ok((point, windows))
+}
+
+pub(crate) fn leak_between(leaks: &BTreeMap<State, Leak>, window: &Window) -> Result<f64, Error> {
+    let get = |state: &State| {
+        leaks
+            .get(state)
+            .map(|l| l.supply)
+            .ok_or_else(|| Error("a state has no leakage".to_string()))
+    };
+    Ok((get(&window.before)? + get(&window.after)?) / 2.0)
+}
+
+pub(crate) fn supply_energy(
+    trace: &Trace,
+    cell: &Cell,
+    vdd: f64,
+    from: f64,
+    to: f64,
+) -> Result<f64, Error> {
+    let name = format!("i(v{})", cell.power.to_ascii_lowercase());
+    Ok(-vdd * trace.integral(&name, from, to)?)
+}
+
+pub(crate) fn measure_timing(
+    done: &Done,
+    cell: &Cell,
+    arc_index: usize,
+    vdd: f64,
+    window: &Window,
+) -> Result<Prediction, Error> {
+    let arc = &cell.arcs[arc_index];
+    let input = format!("v({})", arc.related.to_ascii_lowercase());
+    let output = format!("v({})", arc.output.to_ascii_lowercase());
+    let edges = Edges {
+        input: &input,
+        input_rises: window.input_rises,
+        output: &output,
+        output_rises: window.high,
+    };
+    let timing = edge_timing(&done.trace, edges, vdd, window.from, window.to)
+        .map_err(|e| Error(format!("{}: {e}", done.name())))?;
+    Ok(Prediction {
+        delay: timing.delay,
+        slew: timing.slew,
+    })
+}
+
+pub(crate) fn measure_delay(
+    done: &Done,
+    cell: &Cell,
+    arc_index: usize,
+    vdd: f64,
+    load: f64,
+    window: &Window,
+    leaks: &BTreeMap<State, Leak>,
+) -> Result<EdgeResult, Error> {
+    let timing = measure_timing(done, cell, arc_index, vdd, window)?;
+    let mut energy = supply_energy(&done.trace, cell, vdd, window.from, window.to)?
+        - leak_between(leaks, window)? * (window.to - window.from);
+    if window.high {
+        energy -= load * vdd * vdd;
+    }
+    Ok(EdgeResult {
+        delay: timing.delay,
+        slew: timing.slew,
+        energy,
+    })
+}
+
+pub(crate) fn bilinear(corners: &[[f64; 2]; 2], slew: f64, load: f64) -> f64 {
+    let (s0, s1) = (SLEWS_NS[0] * NS, SLEWS_NS[SLEWS_NS.len() - 1] * NS);
+    let (l0, l1) = (LOADS_PF[0] * PF, LOADS_PF[LOADS_PF.len() - 1] * PF);
+    let u = (slew - s0) / (s1 - s0);
+    let v = (load - l0) / (l1 - l0);
+    (1.0 - u) * (1.0 - v) * corners[0][0]
+        + u * (1.0 - v) * corners[1][0]
+        + (1.0 - u) * v * corners[0][1]
+        + u * v * corners[1][1]
+}
+
+// DISABLE
+
+pub(crate) fn held_levels(
+    cell: &Cell,
+    vdd: f64,
+    output: &str,
+    level: f64,
+    end: f64,
+) -> Vec<Vec<(f64, f64)>> {
+    cell.outputs
+        .iter()
+        .map(|o| {
+            let volts = if o.name == output { level } else { 0.0 };
+            vec![(0.0, volts), (end * 2.0 + 1e-9, volts)]
+        })
+        .map(|points| points.into_iter().map(|(t, v)| (t, v.min(vdd))).collect())
+        .collect()
+}
+
+pub(crate) fn disable_point(
+    cell: &Cell,
+    arc_index: usize,
+    vdd: f64,
+    before: &State,
+    high: bool,
+    slew: f64,
+) -> Result<(Point, Window), Error> {
+    let arc = &cell.arcs[arc_index];
+    let ramp = ramp_of_slew(slew);
+    let mut stimulus = Stimulus::new(cell, before)?;
+    stimulus.go_to(before)?;
+    let start = stimulus.now + LEAD;
+    let input_rises = !stimulus.state.inputs[cell.input_index(&arc.related)?];
+    let edge = stimulus.edge(&arc.related, start + ramp / 2.0, ramp)?;
+    let to = edge.end() + DISABLE_SETTLE;
+    let window = Window {
+        before: before.clone(),
+        after: stimulus.state.clone(),
+        high,
+        input_rises,
+        from: start - LEAD / 2.0,
+        to,
+    };
+    let point = Point {
+        bench: Bench::Held,
+        label: format!(
+            "{}->{} disable from {}, slew {} ns, {} held at mid-rail",
+            arc.related,
+            arc.output,
+            cell.describe(before),
+            slew / NS,
+            arc.output
+        ),
+        inputs: stimulus.inputs,
+        loads: Vec::new(),
+        presets: BTreeMap::new(),
+        held: held_levels(cell, vdd, &arc.output, vdd / 2.0, to),
+        halt: to,
+        step: DISABLE_STEP,
+    };
+    Ok((point, window))
+}
+
+/// The driver's current into the held output falls from its value at the input edge.
+/// The driver counts as off once the current stays below a tenth of that value, and the
+/// delay runs from the input's 50% point to then; the transition runs between the same
+/// times at 80% and 20% of it. The input edge couples into the held output, so the
+/// current may cross a level more than once.
+pub(crate) fn measure_disable(
+    done: &Done,
+    cell: &Cell,
+    arc_index: usize,
+    vdd: f64,
+    window: &Window,
+) -> Result<(f64, f64), Error> {
+    let arc = &cell.arcs[arc_index];
+    let name = format!("i(v_hold_{})", arc.output.to_ascii_lowercase());
+    let trace = &done.trace;
+    let wrap = |e: Error| Error(format!("{}: {e}", done.name()));
+    let on = trace.at(&name, window.from).map_err(wrap)?;
+    // The source sinks the current of a driver that pulls high (positive) and gives it
+    // to one that pulls low (negative).
+    if (on > 0.0) != window.high || on == 0.0 {
+        return Err(wrap(Error(format!(
+            "{} carries {on:e} A before the edge, not the current of a driver pulling {}",
+            name,
+            if window.high { "high" } else { "low" }
+        ))));
+    }
+    let input = format!("v({})", arc.related.to_ascii_lowercase());
+    let input_at = trace
+        .one_crossing(
+            &input,
+            0.5 * vdd,
+            window.input_rises,
+            window.from,
+            window.to,
+        )
+        .map_err(wrap)?;
+    let crossing = |share: f64| {
+        trace
+            .last_crossing(&name, share * on, !window.high, window.from, window.to)
+            .map_err(wrap)
+    };
+    let off = crossing(DISABLED_SHARE)?;
+    let transition = crossing(0.2)? - crossing(0.8)?;
+    let left = trace.at(&name, window.to).map_err(wrap)?;
+    if left.abs() > OFF_SHARE * on.abs() {
+        return Err(wrap(Error(format!(
+            "{name} still carries {:.1}% of its current at the end of the window",
+            100.0 * left.abs() / on.abs()
+        ))));
+    }
+    Ok((off - input_at, transition))
+}
+
+// CAPACITANCE
+
+pub(crate) struct ChargeWindows {
+    pub(crate) rise: (f64, f64),
+    pub(crate) fall: (f64, f64),
+}
+
+pub(crate) fn capacitance_point(
+    cell: &Cell,
+    pin: &str,
+    state: &State,
+) -> Result<(Point, ChargeWindows), Error> {
+    let ramp = ramp_of_slew(CAPACITANCE_SLEW);
+    let mut stimulus = Stimulus::new(cell, state)?;
+    stimulus.go_to(state)?;
+    let rise = stimulus.edge(pin, stimulus.now + LEAD + ramp / 2.0, ramp)?;
+    let fall = stimulus.edge(pin, rise.end() + CAPACITANCE_SETTLE + ramp / 2.0, ramp)?;
+    let end = fall.end() + CAPACITANCE_SETTLE;
+    let point = Point {
+        bench: Bench::Drive,
+        label: format!("capacitance of {pin} from {}", cell.describe(state)),
+        inputs: stimulus.inputs,
+        loads: cell.outputs.iter().map(|_| LOADS_PF[0] * PF).collect(),
+        presets: BTreeMap::new(),
+        held: Vec::new(),
+        halt: end,
+        step: CAPACITANCE_STEP,
+    };
+    let windows = ChargeWindows {
+        rise: (rise.start() - LEAD / 2.0, fall.start() - LEAD / 2.0),
+        fall: (fall.start() - LEAD / 2.0, end),
+    };
+    Ok((point, windows))
+}
+
+/// Charge over swing of a source's current in both windows, as (rise, fall).
+pub(crate) fn charges(
+    done: &Done,
+    name: &str,
+    vdd: f64,
+    windows: &ChargeWindows,
+) -> Result<(f64, f64), Error> {
+    let wrap = |e: Error| Error(format!("{}: {e}", done.name()));
+    let rise = -done
+        .trace
+        .integral(name, windows.rise.0, windows.rise.1)
+        .map_err(wrap)?
+        / vdd;
+    let fall = done
+        .trace
+        .integral(name, windows.fall.0, windows.fall.1)
+        .map_err(wrap)?
+        / vdd;
+    if !(rise > 0.0 && fall > 0.0) {
+        return Err(wrap(Error(format!(
+            "{name} carries {rise:e} F rising and {fall:e} F falling, not a capacitance"
+        ))));
+    }
+    Ok((rise, fall))
+}
+
+pub(crate) fn off_capacitance_point(
+    cell: &Cell,
+    vdd: f64,
+    output: &str,
+    state: &State,
+) -> Result<(Point, ChargeWindows), Error> {
+    let ramp = ramp_of_slew(CAPACITANCE_SLEW);
+    let mut stimulus = Stimulus::new(cell, state)?;
+    stimulus.go_to(state)?;
+    let rise_start = stimulus.now + LEAD;
+    let fall_start = rise_start + ramp + CAPACITANCE_SETTLE;
+    let end = fall_start + ramp + CAPACITANCE_SETTLE;
+    let held = cell
+        .outputs
+        .iter()
+        .map(|o| {
+            if o.name == output {
+                vec![
+                    (0.0, 0.0),
+                    (rise_start, 0.0),
+                    (rise_start + ramp, vdd),
+                    (fall_start, vdd),
+                    (fall_start + ramp, 0.0),
+                    (end + 1e-9, 0.0),
+                ]
+            } else {
+                vec![(0.0, 0.0), (end + 1e-9, 0.0)]
+            }
+        })
+        .collect();
+    let point = Point {
+        bench: Bench::Held,
+        label: format!(
+            "capacitance of {output} with its driver off, from {}",
+            cell.describe(state)
+        ),
+        inputs: stimulus.inputs,
+        loads: Vec::new(),
+        presets: BTreeMap::new(),
+        held,
+        halt: end,
+        step: CAPACITANCE_STEP,
+    };
+    let windows = ChargeWindows {
+        rise: (rise_start - LEAD / 2.0, fall_start - LEAD / 2.0),
+        fall: (fall_start - LEAD / 2.0, end),
+    };
+    Ok((point, windows))
+}
+
+// PASSIVE ENERGY
+
+pub(crate) fn passive_point(
+    cell: &Cell,
+    pin: &str,
+    state: &State,
+    slew: f64,
+) -> Result<(Point, [Window; 2]), Error> {
+    let ramp = ramp_of_slew(slew);
+    let mut stimulus = Stimulus::new(cell, state)?;
+    stimulus.go_to(state)?;
+    let before = stimulus.state.clone();
+    let rise = stimulus.edge(pin, stimulus.now + LEAD + ramp / 2.0, ramp)?;
+    let middle = stimulus.state.clone();
+    let fall = stimulus.edge(pin, rise.end() + PASSIVE_SETTLE + ramp / 2.0, ramp)?;
+    let end = fall.end() + PASSIVE_SETTLE;
+    let windows = [
+        Window {
+            before: before.clone(),
+            after: middle.clone(),
+            high: true,
+            input_rises: true,
+            from: rise.start() - LEAD / 2.0,
+            to: fall.start() - LEAD / 2.0,
+        },
+        Window {
+            before: middle,
+            after: stimulus.state.clone(),
+            high: false,
+            input_rises: false,
+            from: fall.start() - LEAD / 2.0,
+            to: end,
+        },
+    ];
+    let point = Point {
+        bench: Bench::Drive,
+        label: format!(
+            "energy of {pin} from {}, slew {} ns",
+            cell.describe(state),
+            slew / NS
+        ),
+        inputs: stimulus.inputs,
+        loads: cell.outputs.iter().map(|_| LOADS_PF[0] * PF).collect(),
+        presets: BTreeMap::new(),
+        held: Vec::new(),
+        halt: end,
+        step: PASSIVE_STEP,
+    };
+    Ok((point, windows))
+}
+
+pub(crate) fn passive_energy(
+    done: &Done,
+    cell: &Cell,
+    vdd: f64,
+    windows: &[Window; 2],
+    leaks: &BTreeMap<State, Leak>,
+) -> Result<[f64; 2], Error> {
+    let mut energies = [0.0; 2];
+    for (slot, window) in energies.iter_mut().zip(windows) {
+        for output in &cell.outputs {
+            let level = cell.output_level(&window.after, output)?;
+            if let Some(high) = level {
+                let name = format!("v({})", output.name.to_ascii_lowercase());
+                settled(&done.trace, &name, high, vdd, window.to)
+                    .map_err(|e| Error(format!("{}: {e}", done.name())))?;
+            }
+        }
+        *slot = supply_energy(&done.trace, cell, vdd, window.from, window.to)?
+            - leak_between(leaks, window)? * (window.to - window.from);
+    }
+    Ok(energies)
+}
+
+/// A run of a setup, hold or pulse-width search at `value`, which writes (setup, pulse
+/// width) or keeps (hold) `level`, and the time at which its verdict is read.
+pub(crate) fn constraint_point(
+    cell: &Cell,
+    constraint: usize,
+    level: bool,
+    (pin_slew, related_slew): (f64, f64),
+    value: f64,
+) -> Result<(Point, f64), Error> {
+    let constraint = &cell.constraints[constraint];
+    let states = cell.constraint_states(constraint)?;
+    let start = &states[usize::from(level)];
+    let data = cell.data_pin(constraint)?;
+    let (pin_ramp, related_ramp) = (ramp_of_slew(pin_slew), ramp_of_slew(related_slew));
+    let mut stimulus = Stimulus::new(cell, start)?;
+    let last_end = match constraint.kind {
+        ConstraintKind::Setup => {
+            let related_at = LEAD + (related_ramp / 2.0).max(pin_ramp / 2.0 + value);
+            let pin = stimulus.edge(&data, related_at - value, pin_ramp)?;
+            let related = stimulus.edge(&constraint.related, related_at, related_ramp)?;
+            pin.end().max(related.end())
+        }
+        ConstraintKind::Hold => {
+            let related_at = LEAD + (related_ramp / 2.0).max(pin_ramp / 2.0 - value);
+            let related = stimulus.edge(&constraint.related, related_at, related_ramp)?;
+            let pin = stimulus.edge(&data, related_at + value, pin_ramp)?;
+            pin.end().max(related.end())
+        }
+        ConstraintKind::Pulse => {
+            let mut closed = cell.with_input(start, &constraint.pin, false)?;
+            closed = cell.with_input(&closed, &data, level)?;
+            stimulus.go_to(&closed)?;
+            let rise_at = stimulus.now + LEAD + related_ramp / 2.0;
+            stimulus.edge(&constraint.pin, rise_at, related_ramp)?;
+            let fall = stimulus.edge(&constraint.pin, rise_at + value, related_ramp)?;
+            fall.end()
+        }
+    };
+    let evaluate = last_end + CONSTRAINT_SETTLE;
+    let kind = match constraint.kind {
+        ConstraintKind::Setup => "setup",
+        ConstraintKind::Hold => "hold",
+        ConstraintKind::Pulse => "pulse width",
+    };
+    let point = Point {
+        bench: Bench::Drive,
+        label: format!(
+            "{kind} of {} against {} at {:.3} ps, {} to {}, slews {} and {} ns",
+            constraint.pin,
+            constraint.related,
+            value * 1e12,
+            cell.describe(start),
+            u8::from(level),
+            pin_slew / NS,
+            related_slew / NS
+        ),
+        inputs: stimulus.inputs,
+        loads: cell.outputs.iter().map(|_| LOADS_PF[0] * PF).collect(),
+        presets: BTreeMap::new(),
+        held: Vec::new(),
+        halt: evaluate,
+        step: CONSTRAINT_STEP,
+    };
+    Ok((point, evaluate))
+}
+
+/// A search run passes when, after the window, the stored node and every driven output
+/// stand within 10% of the supply of the rails they must hold: the written level for
+/// setup and pulse width, the kept level for hold.
+pub(crate) fn passes(
+    trace: &Trace,
+    cell: &Cell,
+    vdd: f64,
+    wanted: bool,
+    at: f64,
+) -> Result<bool, Error> {
+    let node = cell
+        .state_net
+        .as_ref()
+        .ok_or_else(|| Error("a search needs the stored node".to_string()))?;
+    let stored = trace.at(&format!("v(xdut.{})", node.to_ascii_lowercase()), at)?;
+    if stored_level(stored, vdd) != Some(wanted) {
+        return Ok(false);
+    }
+    let state = State {
+        inputs: cell
+            .inputs
+            .iter()
+            .map(|pin| Ok(trace.at(&format!("v({})", pin.to_ascii_lowercase()), at)? > vdd / 2.0))
+            .collect::<Result<Vec<bool>, Error>>()?,
+        stored: Some(wanted),
+    };
+    for output in &cell.outputs {
+        if let Some(expected) = cell.output_level(&state, output)? {
+            let value = trace.at(&format!("v({})", output.name.to_ascii_lowercase()), at)?;
+            if stored_level(value, vdd) != Some(expected) {
+                return Ok(false);
+            }
+        }
+    }
+    Ok(true)
+}

@@ -1,0 +1,30 @@
+// Written by ixbank verilog ix_lat_x1. Do not edit.
+// Model of ix_lat_x1 from its Liberty cell, timed at the first input slew and the load nearest 0.01 pF.
+`timescale 1ns/1ps
+`celldefine
+module ix_lat_x1 (D, WE, RE, Z);
+  input D;
+  input WE;
+  input RE;
+  output Z;
+
+  // LATCH
+  reg IQ;
+  wire IQN;
+  assign IQN = ~IQ;
+  always @*
+    if (WE) IQ = D;
+
+  // OUTPUTS
+  bufif0 (Z, IQ, ~RE);
+
+  specify
+    (D => Z) = (0.10761171269254757, 0.09722525089236597);
+    (posedge WE => (Z : D)) = (0.1297233419124628, 0.10762964822263853);
+    (RE => Z) = (0.04146771724226962, 0.021748711163360558, 0.005557105149185287, 0.04146771724226962, 0.03145595945466216, 0.021748711163360558);
+    $setuphold(negedge WE, posedge D, 0.0186328125, -0.017632812499999997);
+    $setuphold(negedge WE, negedge D, 0.03416015625, -0.03316015625);
+    $width(posedge WE, 0.04330468750000001);
+  endspecify
+endmodule
+`endcelldefine
