@@ -3,9 +3,9 @@ pub mod liberty;
 mod verilog;
 
 pub use lef::{cell_lef, read_lef, site_lef, to_nm, Direction, PinSpec, PinUse, SiteSpec};
+pub use lef21;
 pub use liberty::{check_library, read_liberty, read_liberty_cells, write_liberty};
 pub use verilog::{write_verilog, TablePoint};
-pub use lef21;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct ViewsError(pub String);
