@@ -12,7 +12,7 @@ define stage
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract charz bench-charz signoff test clean
+.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract charz bench-charz cells-vs-kit signoff test clean
 
 all: views
 
@@ -32,7 +32,7 @@ commit-views: extract
 # The characterisation tests run ngspice on the extracted netlist
 unit-tests: extract
 	$(call stage,cargo test,$(CARGO) test --release --locked --workspace)
-	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done)
+	$(call stage,bench tests,cd benches && python3 -m unittest -q test_ngspice_run && for bench in $(BENCHES); do (cd $$bench && python3 -m unittest -q test_run) || exit 1; done && (cd cells_vs_kit && python3 -m unittest -q test_table))
 
 # Test cases that fail and stay in as listed misses (signoff/pending, ixbank-miss rows).
 # Their result is printed and does not stop the run.
@@ -57,6 +57,15 @@ bench-charz: extract
 	@echo "cores: $$(nproc)"; start=$$(date +%s); \
 	for cell in $(CELLS); do $(IXBANK) charz $$cell --to build/bench-charz || exit 1; done; \
 	echo "characterisation of $(CELLS) at tt and ss: $$(( $$(date +%s) - start )) s"
+
+# The kit cells that ix cells are compared with, characterised by the same code, and the table
+# of doc/cells_vs_kit.md; not part of make test
+KIT_CELLS := sg13g2_dlhq_1 sg13g2_ebufn_2
+cells-vs-kit: generator
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+	rm -rf build/charz/kit
+	for cell in $(KIT_CELLS); do $(IXBANK) charz $$cell --to build/charz/kit || exit 1; done
+	python3 benches/cells_vs_kit/table.py
 
 signoff: charz
 	@echo "== pending items (signoff/pending)"; cat signoff/pending

@@ -66,7 +66,7 @@ First round
      - medium
      - The kit's own tables differ from ngspice by more than 5% on 45 of 356 items, so a comparison with them shows the tables and not the cells.
      - Kit cells in every comparison are characterised by our own code on their extracted netlists.
-     - Not built. charz and doc/cells_vs_kit.md will carry it. Pending as ``ixbank-plan:DR10``.
+     - Built for ix_lat_x1: ``make cells-vs-kit`` extracts sg13g2_dlhq_1 and sg13g2_ebufn_2 with ``signoff extract`` and characterises them with charz, and doc/cells_vs_kit.md compares them with ix_lat_x1 at both corners from those Liberty files only. Pending as ``ixbank-plan:DR10`` for the kit cells of the cells not drawn yet.
    * - DR11
      - medium
      - A spec load of ``nan`` or ``inf`` passes a check for zero or less, and the sizer then gives 0 or usize::MAX stages.

@@ -165,13 +165,13 @@ library (ixbank_ss_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00022314837965612812, 0.00022120538851764, 0.00022095361780440296, 0.00022086558538273571, 0.0002206102917137876, 0.00022047632250799895, 0.00022092682418445894" \
+            "-0.0013680724483932196, -0.0013734203451389575, -0.001373911356366186, -0.0013740283300774836, -0.001373912693327097, -0.0013740008238965398, -0.0013733814839215301" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0008868687671620878, 0.0008859219131640241, 0.0008860732890631999, 0.0008862695953807236, 0.0008861484309746105, 0.0008862886200356649, 0.0008868416560418993" \
+            "0.0013683268450706428, 0.0013736404555996634, 0.0013737457596664998, 0.001373872872085648, 0.0013741021281742946, 0.0013741937038952616, 0.0013747528860785056" \
           );
         }
       }
@@ -179,9 +179,9 @@ library (ixbank_ss_1p08V_125C) {
     pin (WE) {
       direction : input;
       clock : true;
-      capacitance : 0.004958182935167976;
-      rise_capacitance : 0.004958182935167976;
-      fall_capacitance : 0.004797677105736112;
+      capacitance : 0.004970948370378411;
+      rise_capacitance : 0.004970948370378411;
+      fall_capacitance : 0.004797465836992148;
       max_transition : 2.5074;
       timing () {
         related_pin : "WE";
@@ -198,29 +198,29 @@ library (ixbank_ss_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00021388927168308186, -0.000020731803930789217, -0.00008781324568557217, -0.00003789457054867401, 0.00024562214305775865, 0.0009967747268897558, 0.002691722095536655" \
+            "-0.0009174708656037675, -0.0011026270720913788, -0.001102502078921793, -0.0010105307279384, -0.0007195806807413466, 0.0000049729827036565786, 0.0016531649779308777" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.005886424566216688, 0.005762196038478963, 0.005817622638742356, 0.005959712293862904, 0.00628951138623068, 0.007030866541969307, 0.008670247417048454" \
+            "0.005884029485812106, 0.005767014914005869, 0.0057917936860658464, 0.005894971411850539, 0.006185606766331624, 0.0068945959133138385, 0.008510834311523288" \
           );
         }
       }
     }
     pin (RE) {
       direction : input;
-      capacitance : 0.004258767048857525;
-      rise_capacitance : 0.004258767048857525;
+      capacitance : 0.004247884621140499;
+      rise_capacitance : 0.004247884621140499;
       fall_capacitance : 0.003942101356254951;
       max_transition : 2.5074;
     }
     pin (Z) {
       direction : output;
-      capacitance : 0.0016380315380233764;
-      rise_capacitance : 0.0016380315380233764;
-      fall_capacitance : 0.0016377251432160857;
+      capacitance : 0.001637466452731182;
+      rise_capacitance : 0.001637466452731182;
+      fall_capacitance : 0.0016374624318945341;
       function : "IQ";
       three_state : "!RE";
       max_capacitance : 0.3;
@@ -289,52 +289,52 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20466405390004877, 0.4532451770377292, 0.6242602873194388, 0.9068740142162011, 1.3799168945748248, 2.1682015103400114, 3.481943509026535", \
-            "0.24202732784164666, 0.49062150934558657, 0.6616597988188808, 0.944267536546078, 1.4172940144939419, 2.2055809780265556, 3.5193089078115056", \
-            "0.2757814791144145, 0.5243461366476803, 0.6953681419513846, 0.9779974983646519, 1.4510323673812557, 2.2393161255367997, 3.5530398433587584", \
-            "0.32426898251649183, 0.5727662369998987, 0.7438187171725276, 1.0264528030965003, 1.4994857999266986, 2.2877719809957195, 3.6014920858345953", \
-            "0.3906653910406827, 0.6391171699773138, 0.8101938550538816, 1.0928251855711995, 1.5658875158950232, 2.3541718526635806, 3.667893876125194", \
-            "0.4793715960819203, 0.7278652407462788, 0.8989348143424736, 1.181608951080887, 1.6546761343019212, 2.44298277650828, 3.756709232083972", \
-            "0.5957091841757155, 0.8442489833130877, 1.0153653717251934, 1.2980330417072252, 1.7711399692989993, 2.5594714574637223, 3.8732182043966867" \
+            "0.2046860777815646, 0.4532866625632377, 0.6243480603937067, 0.9069714411130608, 1.3800141590908495, 2.168292096530794, 3.482016065148502", \
+            "0.2420299987653949, 0.4906283319595106, 0.6616743478225859, 0.9443047115668728, 1.4173519672893835, 2.205637483449583, 3.519355628038394", \
+            "0.2757812135346578, 0.5243388460907408, 0.6953933735337469, 0.9780305716879943, 1.4510817783535728, 2.239368083154363, 3.553085485037377", \
+            "0.3242661059739225, 0.5727552196975956, 0.7438066832442904, 1.026453693079803, 1.499516371074761, 2.2877995777794937, 3.601524043994175", \
+            "0.3906616622529084, 0.6391138140793928, 0.8101790155072001, 1.0928227725901725, 1.5658962065978659, 2.354189160062806, 3.6679160389187615", \
+            "0.47937330684989005, 0.7278702839389504, 0.8989466808419505, 1.1816205436486054, 1.6546893780663348, 2.4430022848493027, 3.756735620458405", \
+            "0.5957070362073164, 0.8442555712079745, 1.0153704960250138, 1.298038707635791, 1.7711450829086284, 2.5594784390235463, 3.8732278652665286" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05246496088785701, 0.38998942419548893, 0.6249796863079303, 1.0134449925796911, 1.6638615580259415, 2.7477184027166697, 4.554028122412116", \
-            "0.052504926084116034, 0.3900926069389318, 0.6249862129829961, 1.0134844823702513, 1.6638424892322914, 2.7477379814328615, 4.5540260427915555", \
-            "0.052511831247107676, 0.3900124567907218, 0.6249942048441733, 1.013455712982981, 1.6638441281258172, 2.7477375707976304, 4.55402414528028", \
-            "0.05250539981535823, 0.39017571308779025, 0.6250264945512944, 1.0134843733448, 1.6638303530846563, 2.747737765002193, 4.554021766623369", \
-            "0.05258539810573251, 0.3901753233763236, 0.6250193328957716, 1.0134467958723996, 1.6638713522238393, 2.7477259222278274, 4.554032842164814", \
-            "0.052570822569406914, 0.3900254304415935, 0.6250292002605403, 1.0135096214005952, 1.6638409364992677, 2.7477381752525374, 4.554024223091951", \
-            "0.05261402831194962, 0.39017546686345295, 0.6250122198533078, 1.0135156727377899, 1.6638789995599401, 2.7477741444231936, 4.554033845490086" \
+            "0.05242535949978941, 0.39017975215749123, 0.6250082422887139, 1.0134827165635785, 1.6638706528568978, 2.747718911234402, 4.5540316315199165", \
+            "0.05245608529570763, 0.38998564052703066, 0.6249337423059464, 1.0134505276206844, 1.663844694729081, 2.7477377882820093, 4.554025539732533", \
+            "0.052499311068016315, 0.3901702106299942, 0.6249817526842277, 1.013448905790345, 1.663846864848261, 2.747736961717886, 4.554024350627457", \
+            "0.052509428096453925, 0.3901744696517205, 0.6250160039264736, 1.0134499102118233, 1.6638698915470789, 2.747721455182187, 4.554020438000053", \
+            "0.052561333735630364, 0.39017531833820635, 0.6250224932147627, 1.0134320618142356, 1.6638716746839024, 2.747721605143931, 4.554032677723577", \
+            "0.05257082213382436, 0.39002615592161577, 0.6250264181988358, 1.0135103650623347, 1.6638418253704699, 2.747738268454801, 4.554026174012019", \
+            "0.052618026158853526, 0.39017973529383204, 0.6250189850643797, 1.0135202227537303, 1.6639139447912907, 2.7477752071312556, 4.554039881675286" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17029764761289923, 0.3528536874174058, 0.4771142106503829, 0.6823663540941859, 1.0257561818773964, 1.597808013958296, 2.550910342569034", \
-            "0.20507371675879865, 0.3876471544481099, 0.5119299619769514, 0.7171657981433739, 1.0605644459030816, 1.6326176624788287, 2.5857354271241646", \
-            "0.23710160132810798, 0.41966666072854103, 0.5439349544979192, 0.7491943672283727, 1.0925942695642599, 1.6646507567472284, 2.61777494033686", \
-            "0.28841544420328524, 0.4710350916953533, 0.595314574926157, 0.8005879665204629, 1.1440044614139004, 1.7160786506365664, 2.669226314726485", \
-            "0.3634595410821548, 0.546316137555474, 0.6706378345595797, 0.8759276967362943, 1.2193600871019346, 1.7914836090532316, 2.744677680188747", \
-            "0.4661656578506675, 0.6500251636113386, 0.7742837216266655, 0.9795324688210258, 1.3229772080095061, 1.8951654718937587, 2.8484507620857347", \
-            "0.598069568834467, 0.7837885514578911, 0.9081479091047321, 1.1134086043928793, 1.4568494047099558, 2.0290339955493697, 2.9824801528781184" \
+            "0.1707600934903462, 0.35332246963938213, 0.4775945889669293, 0.6828337207684464, 1.0262558918748423, 1.5983450385956746, 2.551498365916831", \
+            "0.20526171748832933, 0.38783187571275307, 0.5121007142379411, 0.7173498604990773, 1.0607668609886838, 1.6328579458045753, 2.586028972982339", \
+            "0.2372198175215863, 0.41978307352396454, 0.5440347569791206, 0.7493002097903281, 1.092724151345142, 1.6648226976339773, 2.618002005223405", \
+            "0.2884965882555384, 0.4711119680512116, 0.5953771791410717, 0.8006538983120657, 1.1440917035950837, 1.7161998615415206, 2.669418615772726", \
+            "0.36353155057524655, 0.5463673442639615, 0.6706807187104472, 0.875957066413832, 1.2194152672356762, 1.7915700875433571, 2.7448370285589534", \
+            "0.4662160812248638, 0.650055639106887, 0.7743295296465716, 0.9795657238887031, 1.323006072724844, 1.8952279409838308, 2.848569406005453", \
+            "0.5981018888212024, 0.7838209050669194, 0.908180593624006, 1.1134335162335607, 1.4568759112558232, 2.0290642535453483, 2.9825294081565894" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039822881283258615, 0.27308795456862944, 0.4370731132378976, 0.7083432317689689, 1.1626120531126622, 1.9196972363809197, 3.181441333833613", \
-            "0.03983356489557994, 0.2731036643106532, 0.43699153067017443, 0.7083271199375852, 1.1625973463269441, 1.9196738294591906, 3.181427995855356", \
-            "0.03986026102170643, 0.2730727350487603, 0.43706030016454134, 0.7083488964992227, 1.1625913720348042, 1.9196763218598831, 3.181428575438425", \
-            "0.03997001948842302, 0.27295770532084007, 0.4370582220005653, 0.7083170187249228, 1.1626135208965502, 1.9197032348848646, 3.1814348351472153", \
-            "0.040478082152353295, 0.27284476974474775, 0.436960716056215, 0.7083459271938007, 1.162615982102879, 1.9196871526215622, 3.1814241033071458", \
-            "0.04164115230357582, 0.27316110471820787, 0.4369695892051932, 0.7081867590683889, 1.1624970996614568, 1.9196553718838656, 3.1814357047911708", \
-            "0.043798666427037454, 0.27379852436032176, 0.43716289657879237, 0.7082402425811926, 1.1623591801236202, 1.9195076641599351, 3.181319300129637" \
+            "0.03976983793125713, 0.27314977642445915, 0.43707847009027506, 0.7082535721558112, 1.1625809008102537, 1.9196792610093663, 3.18143274483497", \
+            "0.039834180851566585, 0.2729276048707747, 0.4370835234919833, 0.7083277539049128, 1.162597683853437, 1.919702151842376, 3.1814345386219376", \
+            "0.0398515493301389, 0.2730945723903735, 0.4370622427966556, 0.708338452373244, 1.1626148093902964, 1.9196751386620683, 3.181438741977172", \
+            "0.03995902011308025, 0.27313345558909946, 0.4370570296993417, 0.708341581836697, 1.162611675452021, 1.9197047758020107, 3.1814398847869674", \
+            "0.04046565457590796, 0.27308057129231905, 0.4370271871155688, 0.7082554924587622, 1.1626151671373202, 1.9197029140203237, 3.1814416848116114", \
+            "0.041631100993229184, 0.2731301591055102, 0.4369773604240517, 0.7081842530074174, 1.1624913732824254, 1.9196753556450061, 3.181441554901374", \
+            "0.043820749470230715, 0.27382033780132375, 0.43727989329291095, 0.7082420823976013, 1.1623958052958694, 1.9195111197445907, 3.1813372577725194" \
           );
         }
       }
@@ -346,9 +346,9 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06341205854958508, 0.31042650487004336, 0.4813914485837989, 0.7639839527513429, 1.2370151446540343, 2.0253240451501258, 3.3390721482079173", \
-            "0.09744810967282914, 0.34439877900406884, 0.5153618221000629, 0.7979379225358636, 1.2709849788743386, 2.0592812494296537, 3.37303553901408", \
-            "0.12323938437860013, 0.36985579659662365, 0.5408122653240587, 0.8233895370582736, 1.2964233484600132, 2.084715385883682, 3.3984680499112616", \
+            "0.06341205783415078, 0.31042650487004336, 0.4813914485837989, 0.7639839527513429, 1.2370151446540343, 2.0253240451501258, 3.3390721482079173", \
+            "0.09744810934128544, 0.34439877900406884, 0.5153618221000629, 0.7979379225358636, 1.2709849788743386, 2.0592812494296537, 3.37303553901408", \
+            "0.12323938429978161, 0.36985579659662365, 0.5408122653240587, 0.8233895370582736, 1.2964233484600132, 2.084715385883682, 3.3984680499112616", \
             "0.1604839918541141, 0.4069943233833678, 0.5779138363998657, 0.8604830176673136, 1.333494661772685, 2.121773528965819, 3.435506555968091", \
             "0.21036442791138193, 0.45951554748474177, 0.6298102782805892, 0.9123458575098007, 1.3853171305371812, 2.1735690105433956, 3.487297814644802", \
             "0.2736948166359262, 0.5316200956587903, 0.7023487421114243, 0.9842636840581999, 1.4567341762603288, 2.2449268297798977, 3.5586020274585723", \
@@ -359,9 +359,9 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05466247621846336, 0.3900820572810687, 0.6250115099849648, 1.0134883430097004, 1.6638457820511365, 2.7477370850815173, 4.554030108017922", \
-            "0.05428097071998774, 0.3901056722961482, 0.6250037609717358, 1.0134367246244271, 1.6638507709991062, 2.7477181990273496, 4.554032662632474", \
-            "0.054031000866441366, 0.3900603248501697, 0.6250237239453833, 1.013488389854813, 1.663865986489196, 2.7477188145693106, 4.554024979258572", \
+            "0.05466248067804199, 0.3900820572810687, 0.6250115099849648, 1.0134883430097004, 1.6638457820511365, 2.7477370850815173, 4.554030108017922", \
+            "0.054280964260647664, 0.3901056722961482, 0.6250037609717358, 1.0134367246244271, 1.6638507709991062, 2.7477181990273496, 4.554032662632474", \
+            "0.054031000165342104, 0.3900603248501697, 0.6250237239453833, 1.013488389854813, 1.663865986489196, 2.7477188145693106, 4.554024979258572", \
             "0.05782407137364078, 0.3887895884389922, 0.6250257136566407, 1.013480324231549, 1.6638630653583086, 2.7477244080377683, 4.5540223291961235", \
             "0.06773548210927038, 0.38643989553724534, 0.6221639504864811, 1.012249838104974, 1.6638706723884753, 2.7477378602392775, 4.554030551342055", \
             "0.08660075288726143, 0.38568869458667626, 0.6201116799120747, 1.0095036069010725, 1.661113142925561, 2.7474435689067067, 4.554024574644237", \
@@ -372,26 +372,26 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03175204300556779, 0.20817949884772524, 0.33448229968338394, 0.541706384033294, 0.8861599161145074, 1.4588977600090307, 2.4127244294469397", \
-            "0.06155990305875499, 0.24006890895609917, 0.36633745940426743, 0.5735407124503543, 0.9179802916910144, 1.490704632046474, 2.4445174482826526", \
-            "0.08015945450637874, 0.2718420552811131, 0.3980278701773516, 0.6051406234643152, 0.9495308085907218, 1.522221978649876, 2.476018105021237", \
-            "0.10298517817943617, 0.3362594396789536, 0.4621908755631738, 0.6691091820496663, 1.013374036250314, 1.5859933853737838, 2.539748957421931", \
-            "0.12265363566350963, 0.4608982742618614, 0.5917468901319478, 0.7980661768109092, 1.1419559830134727, 1.7143444928120637, 2.667956269903598", \
-            "0.11698078554071992, 0.6390503269514968, 0.8258396380447557, 1.0576268401006825, 1.4001489087030339, 1.9716597776954852, 2.92472889760996", \
-            "0.02680481812961675, 0.856211780089211, 1.1415296150280387, 1.4850967881849448, 1.9122251828122454, 2.488963004069124, 3.43994436076438" \
+            "0.031752053026629715, 0.2081807061242581, 0.3344830046822145, 0.5417005197534763, 0.8861241164336785, 1.458809760983911, 2.412591010476628", \
+            "0.061559905119974515, 0.2400699966880267, 0.36633802866624354, 0.573535362373544, 0.9179429688871897, 1.4906206218567453, 2.444391056157223", \
+            "0.08015946128936191, 0.2718434598153785, 0.3980289508206895, 0.6051351572077586, 0.9494969959390679, 1.5221410798643151, 2.4758941098400404", \
+            "0.10298518650749099, 0.33626056103419644, 0.4621915353989388, 0.6691040111844523, 1.0133361880243754, 1.5859193199532133, 2.5396316594404045", \
+            "0.12265364624493183, 0.46089943542266404, 0.5917474699302527, 0.7980492855805255, 1.141919465631966, 1.7142686521267128, 2.6678433563422486", \
+            "0.11698079920989692, 0.6390520938330493, 0.8258404430318915, 1.057621786791888, 1.4001190981559537, 1.9715905002675427, 2.924628134425252", \
+            "0.026804832623713668, 0.8562144911041523, 1.1415309999402004, 1.48509047668342, 1.912193069324688, 2.488900460800218, 3.439854967869231" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02616905055288776, 0.2728817536122412, 0.43707893588023905, 0.7083349593635883, 1.162610002221362, 1.91970659552452, 3.1814269457079285", \
-            "0.03770670815191793, 0.27304519745084493, 0.4370680449061219, 0.708304032347924, 1.162615291556605, 1.9197028925997257, 3.1814412079335077", \
-            "0.053119279991238104, 0.2728915473978862, 0.43700158509860154, 0.7082923407093382, 1.1626127628162801, 1.9197012368218926, 3.1814385065012356", \
-            "0.08095038170232596, 0.2855596236809239, 0.4375551597733879, 0.7083276582952523, 1.162616995846447, 1.9197069820768184, 3.181435353933895", \
-            "0.1303220314682776, 0.34835233778508745, 0.4698465465168079, 0.713451105648508, 1.162605002344377, 1.919691282254131, 3.1814389603111906", \
-            "0.21859726114885195, 0.5136848405977342, 0.6083113007606334, 0.79597856414344, 1.1861604575271274, 1.9196819064181003, 3.181439247019988", \
-            "0.38164720729434803, 0.7940387422660882, 0.9241294891358847, 1.097631295919671, 1.3904648280322316, 2.004125325722046, 3.1853549961095635" \
+            "0.026169063890527453, 0.27287914902717575, 0.43707895302591554, 0.7083336554304176, 1.1626070507901443, 1.9197069936870161, 3.181426995544075", \
+            "0.03770671804807682, 0.2730453875110424, 0.4370678021315503, 0.7083059050965876, 1.1626109394080228, 1.9196986414173813, 3.1814354628970305", \
+            "0.05311929274804894, 0.27289100785657816, 0.4369984431750795, 0.7082922809128224, 1.1625975601944867, 1.9196916626203806, 3.181439622332101", \
+            "0.08095039313693615, 0.2855592498704951, 0.43755488504584, 0.7083292619238966, 1.162612426564552, 1.9196896964516552, 3.181434301889368", \
+            "0.130322045353515, 0.34835004798618985, 0.4698442440552442, 0.7133307262907089, 1.1626138362667457, 1.919703792673911, 3.18144175091977", \
+            "0.21859727266202403, 0.5136827375887234, 0.6083103719581082, 0.7959819704229877, 1.1861742389469379, 1.9196838596875117, 3.18143181783802", \
+            "0.3816472137858861, 0.7940365983963867, 0.9241275102286985, 1.0976378569600884, 1.3904851866676868, 2.004129819667017, 3.1853443363708043" \
           );
         }
       }
@@ -402,25 +402,25 @@ library (ixbank_ss_1p08V_125C) {
         cell_rise (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.011569048001595538, 0.001426704587479619, -0.004532563978791492, -0.015591848085948642, -0.03660366274271132, -0.07708538774893191, -0.15585965169309912" \
+            "0.01155478721927341, 0.0013773014391658634, -0.004623230620356349, -0.015763696473691302, -0.03692697802446665, -0.07771622412095067, -0.15712519132719735" \
           );
         }
         rise_transition (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.015048447908758977, 0.04943693008217911, 0.08689029162854155, 0.16241219888717545, 0.3140867484038546, 0.6174851730057372, 1.2248060835758516" \
+            "0.015046057364796427, 0.04949857325387946, 0.0870485276615543, 0.16277041023132396, 0.314890039690338, 0.6191121491033935, 1.2280339070085935" \
           );
         }
         cell_fall (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0454630355136183, 0.08122902322128285, 0.08880537483477893, 0.11570661651916715, 0.1482865363379643, 0.18758320114527174, 0.23008366832863536" \
+            "0.04515345247703733, 0.0687931409020256, 0.08852312004927032, 0.11504766018476552, 0.14767824514352057, 0.18674365243685281, 0.22891008681730013" \
           );
         }
         fall_transition (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.014143547130646018, 0.028676297022801722, 0.041869891425387294, 0.06316687377067451, 0.09567523346476663, 0.14655294556973186, 0.22917702221728387" \
+            "0.014119727350588356, 0.029738338559241847, 0.04378250455475842, 0.06560601587810849, 0.09932651010249137, 0.15297161203875068, 0.23973211559516094" \
           );
         }
       }
@@ -459,26 +459,26 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0021879461083033885, 0.0022888103856479555, 0.0022990174336138813, 0.002302595478471762, 0.0022973722959530145, 0.0022788939117493363, 0.0022375462278889893", \
-            "0.002012207407784992, 0.0021170243564180894, 0.0021268381856505833, 0.00213053228864681, 0.0021249849273174107, 0.0021060600961585654, 0.0020643273298558925", \
-            "0.0020187814160521605, 0.0021256097453654353, 0.0021362787418694254, 0.0021401078563369406, 0.002134600551016835, 0.002115455687476059, 0.0020734468266885232", \
-            "0.0020979532281983357, 0.0022102775166023395, 0.0022216892827825593, 0.0022260615231211845, 0.002220817250346018, 0.0022016073804854877, 0.0021593351657912614", \
-            "0.0023528951564031186, 0.002464804290905326, 0.002477420688680742, 0.0024826147397362668, 0.0024781371356199637, 0.002459215727227385, 0.0024168700074125907", \
-            "0.0030612954448745204, 0.0031472365256584173, 0.0031569856710256055, 0.00316345293003927, 0.0031601814021404587, 0.003141862648166369, 0.0031000330687233606", \
-            "0.004713296841629695, 0.004780545184005996, 0.004794502887082729, 0.004801621626109466, 0.004798808735383812, 0.0047820257706918745, 0.00474156096613707" \
+            "0.002142370406291183, 0.0022453336975284646, 0.0022569564010631827, 0.0022617360609713476, 0.002256855284617884, 0.002238026726257977, 0.0021958694817558262", \
+            "0.001966684662306414, 0.0020708206118477614, 0.0020826357509099, 0.0020874060064544416, 0.0020826030967303964, 0.0020636352448300897, 0.0020213639782548105", \
+            "0.001972880245636266, 0.0020801455744656814, 0.00209188550728547, 0.0020966870201030367, 0.0020920562487485206, 0.002073137349086647, 0.0020308101306581714", \
+            "0.002051432944839235, 0.0021648759275453124, 0.0021765754272992837, 0.0021814788402099022, 0.002177092718386233, 0.0021584316841847923, 0.0021161065650889374", \
+            "0.002306527640608168, 0.0024198796399603015, 0.002432530472179871, 0.002437962554930276, 0.0024339506648672978, 0.0024155897544539573, 0.00237348779825628", \
+            "0.003015534926260616, 0.003102705955698035, 0.0031125305309319565, 0.003119043951669129, 0.003115922439621586, 0.0030979495116236454, 0.003056501752046629", \
+            "0.004667162664617757, 0.004735570135364587, 0.004749577121165431, 0.004756724234125188, 0.004753991743974442, 0.004737275758467728, 0.004697022658499749" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00917895151480151, 0.009256621960488457, 0.009269034579035485, 0.009281749682320723, 0.009294513012267634, 0.009310865865522483, 0.009326971969905517", \
-            "0.008738896886038712, 0.008818825679171888, 0.008832316052456693, 0.008843047446879354, 0.008858058433428377, 0.008875149118516189, 0.008892018748299976", \
-            "0.00858301453757531, 0.008667619460695815, 0.008678704592636704, 0.008692162200872537, 0.008706490779051815, 0.008724429156281414, 0.008742427423591752", \
-            "0.00858996670343651, 0.008683983507455952, 0.008696528600765295, 0.008709473237971974, 0.008724851563826078, 0.008743552958341621, 0.008764557306561433", \
-            "0.009013838696013684, 0.009102130309801934, 0.009117192935881174, 0.00913276970709491, 0.00914960528644352, 0.0091707843130711, 0.00919532441911279", \
-            "0.010298650770129002, 0.010372773608909846, 0.010388354430363678, 0.010405054128312993, 0.010424230968698175, 0.010449478182623633, 0.010479869371186725", \
-            "0.013247721704591946, 0.013322600428803606, 0.013334026631273853, 0.01334991973079633, 0.013370677138690642, 0.01340182345188818, 0.013444193148120218" \
+            "0.009105672407385081, 0.009181682313996057, 0.00919471968635344, 0.009207242489130822, 0.00922178669114764, 0.009237303866527507, 0.009253310390703217", \
+            "0.008627077071800408, 0.00870358531640384, 0.008716220684106527, 0.008730157043497331, 0.008744547991465908, 0.008761727116582078, 0.008778314375671939", \
+            "0.008462831791714528, 0.008541610578747236, 0.008556375321001411, 0.008570210913060879, 0.008585106565806631, 0.008601405878158452, 0.00861967808891248", \
+            "0.008464998752728171, 0.008554742398201106, 0.00856894329020669, 0.008583590721660974, 0.00859928862048688, 0.00861800506212167, 0.008638392945090901", \
+            "0.008886723247644989, 0.008973011514460245, 0.008988976607003962, 0.009004622350878556, 0.009021945206531714, 0.009043706945101305, 0.009068112805446952", \
+            "0.010172134230288885, 0.010243018810253036, 0.010259676525610828, 0.01027670963379639, 0.01029548421264196, 0.010320826200625742, 0.010349649854944283", \
+            "0.013121714973410671, 0.013192705620360724, 0.013204647489571847, 0.01322206580521575, 0.013241785686334722, 0.013270742242190435, 0.013311082981333332" \
           );
         }
       }
@@ -488,9 +488,9 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00207987500947577, 0.0021292633041202266, 0.0021376155645390087, 0.0021415063581756277, 0.002137523725493844, 0.0021213496645909255, 0.0020830895192744388", \
-            "0.0019378394302168643, 0.0019968444334884402, 0.002005178657745091, 0.0020091882554319276, 0.0020058205591266653, 0.001989430090789877, 0.0019510379758571044", \
-            "0.0019513567997437244, 0.0020152345348959755, 0.0020237345037293812, 0.0020274444903058413, 0.0020237532265384864, 0.0020075644576495566, 0.00196917852110609", \
+            "0.0020798749963515904, 0.0021292633041202266, 0.0021376155645390087, 0.0021415063581756277, 0.002137523725493844, 0.0021213496645909255, 0.0020830895192744388", \
+            "0.00193783941508114, 0.0019968444334884402, 0.002005178657745091, 0.0020091882554319276, 0.0020058205591266653, 0.001989430090789877, 0.0019510379758571044", \
+            "0.0019513568014467362, 0.0020152345348959755, 0.0020237345037293812, 0.0020274444903058413, 0.0020237532265384864, 0.0020075644576495566, 0.00196917852110609", \
             "0.0020584108709696073, 0.002130039005901306, 0.002139409941486965, 0.0021438184950825136, 0.0021395277967624082, 0.0021228726731025555, 0.002084027057352753", \
             "0.0023792358864651894, 0.002450987385860767, 0.00246190462942279, 0.002466777852260426, 0.002462371339735513, 0.0024451462775827424, 0.0024063832406927086", \
             "0.003151391789398124, 0.0032144716823452385, 0.003228619595206192, 0.0032337018442099093, 0.0032298968561412446, 0.003212410981275567, 0.00317215332938738", \
@@ -501,13 +501,13 @@ library (ixbank_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0010250139339082755, 0.0010890157634881581, 0.001194603342777428, 0.0012995746649139299, 0.0013610245941070673, 0.001399102806756562, 0.001424845371416659", \
-            "0.0008928245859313601, 0.0009602321814555034, 0.0010657891746510529, 0.0011719113086983049, 0.001233480398717368, 0.001271421835566279, 0.0012968301961658508", \
-            "0.0009163061111987578, 0.0009817398359506706, 0.0010880372829686314, 0.0011936524061818528, 0.0012554034504823743, 0.0012929649798817662, 0.0013181548460990875", \
-            "0.0010444556579484526, 0.0010990568811656074, 0.001204948528588769, 0.0013106037316974702, 0.0013718792990991585, 0.0014095008250199145, 0.0014341606096981746", \
-            "0.0013987559750108598, 0.0014255614566548319, 0.0015298695634213236, 0.0016349207640095973, 0.0016953898460356543, 0.0017314460539894524, 0.0017562551899924419", \
-            "0.002223497032913461, 0.0021996257651866994, 0.002300511352666611, 0.002403538929087798, 0.002462619128838409, 0.0024982139709835123, 0.002522096880505934", \
-            "0.004024110664571072, 0.003921563002172121, 0.004014192341951037, 0.004112509825737132, 0.004168572304037732, 0.004202141829740941, 0.004224573635250116" \
+            "0.0010250411637051282, 0.0010890689376916634, 0.001194636582957875, 0.0012993050905366777, 0.0013592985093769563, 0.0013949097940214486, 0.0014183218864158868", \
+            "0.0008928518246967889, 0.0009602849177325797, 0.0010658230762705327, 0.0011716459793163962, 0.0012317410789122348, 0.0012671984183815668, 0.0012904124399828996", \
+            "0.000916333495733799, 0.0009817961145246344, 0.0010880708535307036, 0.0011933841208106514, 0.0012536159282661582, 0.0012889722118237927, 0.0013118819522013549", \
+            "0.0010444857006679262, 0.00109910964005034, 0.00120498329059236, 0.0013103197945992838, 0.0013700874519554252, 0.001405148754597536, 0.001428412827460783", \
+            "0.0013987932089839369, 0.001425613614461993, 0.0015299044137485219, 0.001634620979547064, 0.0016936677552624165, 0.0017274530452313379, 0.0017503739366312092", \
+            "0.002223541479759059, 0.00219967633696426, 0.0023005427209042634, 0.002403268898206961, 0.002460933209217993, 0.0024943055484947687, 0.002516513304181472", \
+            "0.004024160183212635, 0.00392161259939762, 0.004014221008940267, 0.004112235434396008, 0.004166941049325449, 0.004198383106539187, 0.004218955684189677" \
           );
         }
       }

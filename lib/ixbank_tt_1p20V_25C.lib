@@ -165,13 +165,13 @@ library (ixbank_tt_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0005449856883001057, -0.0005449067195256417, -0.0005453005280957695, -0.0005454327473153216, -0.000545554594326413, -0.0005458755458177031, -0.0005454206838924552" \
+            "-0.0016339531389734446, -0.0016395534356245182, -0.0016399432714485165, -0.001639836126584959, -0.0016398751855227333, -0.0016396339060812373, -0.00163907187754086" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0010396113319298434, 0.0010374630748676617, 0.0010376958291344013, 0.0010376506247683714, 0.0010378269183430127, 0.0010378611202622424, 0.0010384377323595405" \
+            "0.0016339392338152819, 0.001639423658013626, 0.001639735354363201, 0.0016396791182987575, 0.0016398888238341254, 0.0016401182649983623, 0.001640828210956799" \
           );
         }
       }
@@ -179,9 +179,9 @@ library (ixbank_tt_1p20V_25C) {
     pin (WE) {
       direction : input;
       clock : true;
-      capacitance : 0.005151253792094364;
-      rise_capacitance : 0.005151253792094364;
-      fall_capacitance : 0.004979421777081814;
+      capacitance : 0.00515748109019791;
+      rise_capacitance : 0.00515748109019791;
+      fall_capacitance : 0.0049798078256353415;
       max_transition : 2.5074;
       timing () {
         related_pin : "WE";
@@ -198,29 +198,29 @@ library (ixbank_tt_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0008934205088030558, -0.001030664972809834, -0.0009280802536905418, -0.0005917229395810219, 0.00025932250614112693, 0.002222850548934983, 0.0064944448484376485" \
+            "-0.0013757461082379888, -0.0015242266486359406, -0.0014212810944024801, -0.00108518457808731, -0.00023319866925414933, 0.0017304967862954556, 0.006002846293544083" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.007371844166961605, 0.007341100065075845, 0.007479166322643882, 0.007850115144118423, 0.00873800675371295, 0.01073330921106939, 0.015029631371374797" \
+            "0.007372265695555246, 0.007341880367660848, 0.007478994475951899, 0.00784965566712158, 0.008738657641206448, 0.010733947288961647, 0.015029726805297171" \
           );
         }
       }
     }
     pin (RE) {
       direction : input;
-      capacitance : 0.004296854185983241;
-      rise_capacitance : 0.004296854185983241;
-      fall_capacitance : 0.0040908493415027615;
+      capacitance : 0.0042891289612257;
+      rise_capacitance : 0.0042891289612257;
+      fall_capacitance : 0.004092177553716606;
       max_transition : 2.5074;
     }
     pin (Z) {
       direction : output;
-      capacitance : 0.0015529066523396094;
-      rise_capacitance : 0.0015528746383887092;
-      fall_capacitance : 0.0015529066523396094;
+      capacitance : 0.0015528542799417085;
+      rise_capacitance : 0.001552747589314341;
+      fall_capacitance : 0.0015528542799417085;
       function : "IQ";
       three_state : "!RE";
       max_capacitance : 0.3;
@@ -289,52 +289,52 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1297233419124628, 0.28766479541732687, 0.39627477878473527, 0.5756487852214774, 0.8759084715073815, 1.3762933883546653, 2.2102460230014995", \
-            "0.1645124611818478, 0.322470485363853, 0.4310688878191801, 0.6104411106837299, 0.9107000879822958, 1.4110827755490276, 2.24503451938575", \
-            "0.18841466138509164, 0.34633312746296724, 0.4549391779864705, 0.6343113291229554, 0.9345777852451095, 1.4349591490576783, 2.2689086207816707", \
-            "0.22128320215179234, 0.37915730346835497, 0.4877852100984785, 0.6671659176547671, 0.9674398522386626, 1.4678330629331076, 2.3017837022047534", \
-            "0.26547332117826855, 0.42335389672814394, 0.5319554650095211, 0.7113561190314073, 1.0116440406990461, 1.5120401428395993, 2.3459896312896515", \
-            "0.3240692169243352, 0.4819036586071489, 0.5905232197464927, 0.7699617580748583, 1.0702521662161006, 1.570671469153094, 2.4046265575465964", \
-            "0.40019042936043064, 0.5580853461745877, 0.6667300890294143, 0.8461486539978015, 1.1464499773618093, 1.6468862530869994, 2.480863629100791" \
+            "0.12972671728178709, 0.2876765506883223, 0.396294387388505, 0.5756850057111618, 0.8759569487722709, 1.3763420062264502, 2.21028593387937", \
+            "0.164513673539624, 0.3224677069126221, 0.43107261877156805, 0.6104659732837788, 0.9107365922215586, 1.4111227640934974, 2.245071394348199", \
+            "0.18841277155409544, 0.3463281746624317, 0.4549299061713358, 0.6343279925634219, 0.9346041486898334, 1.4349946925763348, 2.2689447528128013", \
+            "0.22127845020023498, 0.37916645409834215, 0.48779451062542883, 0.6671748576605525, 0.9674688191463604, 1.4678563868711956, 2.3018057925135156", \
+            "0.26547404784080897, 0.4233433093414064, 0.5319454043498403, 0.7113599690174595, 1.0116481938016033, 1.5120522211669836, 2.346010578941782", \
+            "0.32407087367370474, 0.4818901771535746, 0.5905100506430959, 0.7699451736664144, 1.070232329907587, 1.5706524528612322, 2.4046093737414718", \
+            "0.4001938404550008, 0.5580955089186123, 0.6667264454305603, 0.8461576438885774, 1.146464666495652, 1.646893710695416, 2.480870757967341" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03379758584658929, 0.2511796811955677, 0.4025848682401135, 0.6527728061930709, 1.0716215224228427, 1.7696682052144996, 2.9331305285817866", \
-            "0.033816737024216656, 0.2512931178377202, 0.4025432512595013, 0.6526957373980968, 1.0716011405773738, 1.7696930166158926, 2.9331299721379147", \
-            "0.03381859070159962, 0.25133730281468847, 0.40252666732487585, 0.6526894490876596, 1.0716105571168864, 1.7696899464305909, 2.9331308084675216", \
-            "0.03385819495389486, 0.25115636874918934, 0.4026251960270769, 0.6527677668676481, 1.0715672216838141, 1.7696944531570795, 2.9331314366314394", \
-            "0.03388648488619021, 0.25116771180947683, 0.4026609515628552, 0.6526829783990774, 1.0716065653382867, 1.7696792975561955, 2.933130956647511", \
-            "0.03391971745205563, 0.2512271109425532, 0.40268105811599303, 0.6527989354051542, 1.0716395284097928, 1.7696659554602374, 2.933125559939975", \
-            "0.03396401970349615, 0.2513673398213061, 0.4026661542728592, 0.652794255581047, 1.0715771690584726, 1.7697081478870587, 2.9331367239935426" \
+            "0.033799962017133124, 0.25112172393301224, 0.4026241195486978, 0.6527896363708894, 1.0716104673521365, 1.7696629059056215, 2.933123726210676", \
+            "0.033814376048499045, 0.25128870545288196, 0.402545536690027, 0.6527727020153695, 1.0715851901966258, 1.7696913365531652, 2.933129852937361", \
+            "0.0338180452198746, 0.2512812907204643, 0.40256534532526606, 0.6526908417531462, 1.0716036553928943, 1.7696919700879918, 2.933130184791122", \
+            "0.03385796208334033, 0.251156855522587, 0.40262311108622006, 0.6527694876487113, 1.0716203643136555, 1.7696955520603506, 2.933130914879468", \
+            "0.03388724002282593, 0.251159892320268, 0.40266541466458045, 0.652680860525188, 1.071605706530624, 1.7696935039440187, 2.9331308076628213", \
+            "0.033860704395134375, 0.25119105430222155, 0.40270270458253454, 0.652776563716177, 1.0716343518653544, 1.7696665742225237, 2.9331192361311467", \
+            "0.03392208813832976, 0.2512850622312889, 0.4026806483563709, 0.6527959257263605, 1.0716146136814821, 1.7697094791467944, 2.9331380183385494" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10762964822263853, 0.21750992021741497, 0.29202614134288063, 0.41503844716395644, 0.6208509649318408, 0.9637002592053017, 1.5348983094732636", \
-            "0.13948723113514302, 0.2493830942221165, 0.32390330769854336, 0.44690768195329733, 0.6527275851212411, 0.9955815256306313, 1.5667925100196238", \
-            "0.16400810630616353, 0.27392685626584096, 0.34845530651914897, 0.4714743019585126, 0.677289715467335, 1.0201473299764174, 1.5913820803558238", \
-            "0.20042322843908714, 0.3104410714352709, 0.38498343571051313, 0.5080178964531548, 0.7138549026648383, 1.056733712056146, 1.6279888571036305", \
-            "0.25089864542034807, 0.36137427317374365, 0.4358774007670565, 0.5588529594107119, 0.7647259728120704, 1.1076542365434594, 1.67896433638117", \
-            "0.31650830310106126, 0.42789364128509116, 0.5024318904018731, 0.6254926651853268, 0.8313015098694057, 1.174220365153791, 1.7456350261023332", \
-            "0.3982846737077394, 0.5111521679038513, 0.5857714789650842, 0.7088521242207491, 0.9147160729408896, 1.2576874738276744, 1.8291488277595267" \
+            "0.10775531066053809, 0.2176570225405589, 0.29216355460435883, 0.4151837502591703, 0.6210080181745935, 0.9638906796503786, 1.5351662968495687", \
+            "0.13954344436516375, 0.24944258928679666, 0.323956575513153, 0.4469731573796764, 0.6528033519818978, 0.9957063999536647, 1.5669879181630162", \
+            "0.1640555375610467, 0.2739623148176247, 0.3485006723111423, 0.47150108724952183, 0.6773403640188148, 1.0202563166053935, 1.591560918275936", \
+            "0.200465716913767, 0.3104782109367589, 0.3850078594465447, 0.5080402078632185, 0.7139007523273384, 1.056815259331885, 1.6281459940798466", \
+            "0.250930030083654, 0.36139953586628565, 0.43591935040331553, 0.5588896142788188, 0.764758532509637, 1.1077055342936883, 1.6790859968868714", \
+            "0.31653358976280427, 0.42791337252807976, 0.5024708018347599, 0.6254875527222444, 0.8313216767126052, 1.174233457030645, 1.7456953150880639", \
+            "0.39829589406922056, 0.5111673400675957, 0.5857904709745058, 0.7088715330595274, 0.9147267952141984, 1.2577021604422822, 1.8291924111889026" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02445233841625222, 0.1647838453074316, 0.26409389586672244, 0.42788125150866485, 0.7022075478836329, 1.1594332103390674, 1.9215219760552078", \
-            "0.024468077540529147, 0.16477626948868332, 0.2640834832468679, 0.42792974617009555, 0.7022203667731857, 1.1594326906824701, 1.9215251655986119", \
-            "0.024554047854443966, 0.16484579032518615, 0.26392241245546233, 0.4278628659140218, 0.7021969824672694, 1.1594417795880188, 1.9215238784672504", \
-            "0.024733461384898747, 0.1648790150095136, 0.26403747908634073, 0.42790733055730995, 0.7022265346191502, 1.1594411015680786, 1.9215069055261427", \
-            "0.025309315247548828, 0.16490535800928358, 0.2638438043526729, 0.4278100151866758, 0.7021356590818191, 1.1594296593433122, 1.9215277979541445", \
-            "0.02636420726487254, 0.16524585964808652, 0.26412252236645845, 0.42781017688513717, 0.7020663875715566, 1.1593508654409796, 1.9214779760647989", \
-            "0.027982374163797404, 0.16591103058214546, 0.26451194720699006, 0.4278790394721324, 0.7021431200849721, 1.159315546673142, 1.921389194144808" \
+            "0.024441794359254112, 0.16482858093427447, 0.2640818679606979, 0.4278719582165077, 0.7022274677583518, 1.1594427180774296, 1.9215278303823113", \
+            "0.024475429744331305, 0.16482416640154762, 0.2640798082314601, 0.4279728642988204, 0.7021811092694588, 1.1594375519300806, 1.9215117682701015", \
+            "0.024545940360168078, 0.16490553948320236, 0.2640633732381928, 0.42797165180027075, 0.702133277330273, 1.1594395956756836, 1.921525210574369", \
+            "0.024756224775273908, 0.16486478177835928, 0.26399820739291613, 0.42792103459188774, 0.7022241068747185, 1.159424517546147, 1.9215272673189132", \
+            "0.025319562978466634, 0.1648838435044066, 0.26391623308907375, 0.42787238934972827, 0.7021533606134505, 1.1594251974284315, 1.9215236427814", \
+            "0.02637167732543662, 0.16528023948252107, 0.264190264002966, 0.42782290828504305, 0.702081577597143, 1.159350313460116, 1.9214829528302666", \
+            "0.027961968356147546, 0.16591267267555085, 0.26451811697744, 0.4278968727860895, 0.7021421017451981, 1.1593263839385104, 1.9213982529984435" \
           );
         }
       }
@@ -346,9 +346,9 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.04146771724226962, 0.19832855185309758, 0.3068703212277715, 0.4862246328553931, 0.7864817540050155, 1.2868721706015676, 2.120833637198801", \
+            "0.04146771633332345, 0.19832855247436162, 0.3068703212277715, 0.4862246328553931, 0.7864817540050155, 1.2868721706015676, 2.120833637198801", \
             "0.06972564483935621, 0.2262959090951436, 0.3348111055273158, 0.5141676648663258, 0.8144189982156055, 1.314813105482403, 2.1487734930417717", \
-            "0.08758733852171197, 0.24389711948509488, 0.3524168329292322, 0.5317439624054111, 0.8320015086427706, 1.332407720893992, 2.1663638641149556", \
+            "0.08758733802022896, 0.24389711948509488, 0.3524168329292322, 0.5317439624054111, 0.8320015086427706, 1.332407720893992, 2.1663638641149556", \
             "0.11189816881521071, 0.2689908145697513, 0.3773468107585341, 0.5567158039455355, 0.8569467693688572, 1.3573197016459875, 2.191274954847578", \
             "0.1434395167944311, 0.30445546717512534, 0.4128468361194987, 0.5914260962214465, 0.8916468592477621, 1.3920018958498552, 2.225940691733364", \
             "0.18246465107100784, 0.3536911576634156, 0.46225528903861896, 0.6415196953692553, 0.9412513934082898, 1.4410498104386078, 2.274952934800912", \
@@ -359,9 +359,9 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03710209150048083, 0.2512901748954138, 0.4025671531806547, 0.6527718149194294, 1.0716205194348039, 1.7696733082031273, 2.9331285504023503", \
+            "0.037101712086461944, 0.25129017473055076, 0.4025671531806547, 0.6527718149194294, 1.0716205194348039, 1.7696733082031273, 2.9331285504023503", \
             "0.034639989758355985, 0.25130546718627206, 0.40267095272641623, 0.6527822699993436, 1.0715480634460859, 1.7696929990630408, 2.93311100045655", \
-            "0.03588436566974031, 0.25088079081195674, 0.4025852554525663, 0.6527542618405161, 1.0715620468517826, 1.7696705361283616, 2.933131078602229", \
+            "0.035884365545209615, 0.25088079081195674, 0.4025852554525663, 0.6527542618405161, 1.0715620468517826, 1.7696705361283616, 2.933131078602229", \
             "0.04022792512553151, 0.24889344671391955, 0.401088609714648, 0.6526476178032337, 1.0715944596974987, 1.769693170628399, 2.933131844750851", \
             "0.04905365338693969, 0.24788596374808713, 0.3994818031822179, 0.6502345998181397, 1.0703088568637606, 1.7696939669357958, 2.9331317055223978", \
             "0.06393848672945067, 0.24955848299782676, 0.399559743531786, 0.6491509514186501, 1.0684955747609233, 1.767503038114227, 2.9327132956271393", \
@@ -372,26 +372,26 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.021748711163360558, 0.1268580915149665, 0.2015500942682848, 0.3253923858681724, 0.5327008839290936, 0.8764402238767094, 1.4483971742800579", \
-            "0.04420793652928386, 0.15789131271394774, 0.23254425394755135, 0.35636711359260115, 0.5636153047329114, 0.9073248026837829, 1.4792540844437927", \
-            "0.054898143098467064, 0.18900043469724656, 0.2635888926945819, 0.38733301143818555, 0.5945135763511264, 0.938189012500205, 1.5100992330253846", \
-            "0.06416113986134181, 0.25069314429060774, 0.32623691685596407, 0.4497787802382123, 0.6568347694155328, 1.0004138147508805, 1.5722783721035507", \
-            "0.06085291554061393, 0.3421516733002578, 0.4444615631195887, 0.5755418296371939, 0.7821459822209325, 1.1254251270376174, 1.697109625294793", \
-            "0.015262725059927835, 0.45376421113775983, 0.6070490382110839, 0.7954896179466086, 1.0336158607436718, 1.3761885947254355, 1.947183146473708", \
-            "-0.1472964863338296, 0.5567391893651432, 0.7949456216667113, 1.081167262113502, 1.4326527941780733, 1.8682559578978992, 2.4493372089272434" \
+            "0.021748714066178038, 0.1268581515657726, 0.20155015344384947, 0.3253924380603706, 0.5327006704025622, 0.8764346801802714, 1.4483707097288863", \
+            "0.044207935724093844, 0.15789136763752445, 0.23254431911402784, 0.3563671512724424, 0.5636152442355618, 0.9073161950013138, 1.4792295703939136", \
+            "0.05489814590725107, 0.18900048751431933, 0.2635889524300238, 0.3873330627865131, 0.5945133518637413, 0.9381841060248367, 1.5100748482566935", \
+            "0.06416114041172173, 0.25069323088576007, 0.32623698897170894, 0.4497788303571162, 0.6568345549617658, 1.0004076535143966, 1.572253770424816", \
+            "0.06085291640808692, 0.3421517460773774, 0.4444616186451031, 0.5755418033797466, 0.7821457251761138, 1.1254255621846194, 1.697086488397248", \
+            "0.015262725547522683, 0.45376433956335427, 0.6070491278282153, 0.7954896785173498, 1.0336139910177935, 1.3761817750399046, 1.9471583474680405", \
+            "-0.1472964863338296, 0.5567392560600873, 0.7949457732693995, 1.0811672939096746, 1.4326525182030974, 1.8682500011698524, 2.449317163266301" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015351886946435364, 0.1647957551935978, 0.2641092219928167, 0.42787957705842716, 0.7022083712263012, 1.1594314108675376, 1.921523601022962", \
-            "0.030044845753168632, 0.16460092685220246, 0.2640323766163017, 0.42784800942000567, 0.7021860365269517, 1.1594245418078128, 1.9215266948612995", \
-            "0.04341395286569152, 0.17011152203519692, 0.264170888588537, 0.427904937319624, 0.7021654537248356, 1.1593918616610106, 1.921506153113757", \
-            "0.06727119745231999, 0.198901804009327, 0.27759646675826444, 0.42901022515691245, 0.702227328020916, 1.1594261817761928, 1.9215277747989274", \
-            "0.10990438761370151, 0.2811591652366276, 0.34139319895196546, 0.4636914107339391, 0.708637886188114, 1.15944679142857, 1.921527974662555", \
-            "0.1879269320709376, 0.4234064724770875, 0.5009124163203165, 0.6047082373539552, 0.7955790355973081, 1.1864543285646945, 1.921520135761079", \
-            "0.33039536311030787, 0.6415649394408537, 0.7751078867639024, 0.9080310527077126, 1.096463817090909, 1.398017534798806, 2.0140592486123223" \
+            "0.015351890453544676, 0.16479582510890411, 0.2641093261861088, 0.4278796005997211, 0.7022084534031696, 1.1594304266702737, 1.9215231570426536", \
+            "0.03004484456723689, 0.1646008936197296, 0.26403255334177445, 0.42784805849544855, 0.7021870237479562, 1.1594447582826133, 1.921527065409901", \
+            "0.04341395575032012, 0.17011150058420707, 0.26417089348943984, 0.42790487946155786, 0.7021654307795113, 1.1594265147588452, 1.9215138779619623", \
+            "0.06727119742778168, 0.1989013403964296, 0.2775960081419614, 0.4290102282330185, 0.702227336993651, 1.1594016448297675, 1.9215219165976902", \
+            "0.10990438813601891, 0.2811590647300357, 0.34139302306619185, 0.46369372541760173, 0.7086382656328661, 1.1593930988966388, 1.9215272544879656", \
+            "0.18792693260252108, 0.42340636691260713, 0.5009123084246964, 0.6047081726546472, 0.7956079723662698, 1.1864560752700355, 1.9214913517719976", \
+            "0.33039536317790014, 0.6415650264791369, 0.7751077306036261, 0.9080309532499228, 1.0964641381465383, 1.3980325444732058, 2.014068179975839" \
           );
         }
       }
@@ -402,25 +402,25 @@ library (ixbank_tt_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.005557105149185287, -0.000440722741238037, -0.004393830387241215, -0.011717974867053477, -0.0254855967735898, -0.05148788899021565, -0.10129603877935499" \
+            "0.005549164470439332, -0.00047235851437376296, -0.004452376390771492, -0.01182804886884969, -0.025702071533178376, -0.051910111012409874, -0.10215491328559267" \
           );
         }
         rise_transition (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.011414186405837802, 0.04948950553475993, 0.08826509555328903, 0.16625342735379162, 0.32272535545210057, 0.6358118598034065, 1.2623810475825858" \
+            "0.011423792554039334, 0.04956976738014826, 0.08841549569699363, 0.1665682730416909, 0.32335014062543693, 0.63704534373337, 1.2648253552928872" \
           );
         }
         cell_fall (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.03145595945466216, 0.05128336572775531, 0.06445097567580213, 0.08151665774833605, 0.10268115790948329, 0.12712020948582098, 0.15227660577356966" \
+            "0.03139335236506133, 0.051206462947198425, 0.06443071969449682, 0.08130270127681402, 0.10275647857826511, 0.12692106572486114, 0.1519490100266956" \
           );
         }
         fall_transition (TIMING_DELAY_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00897218851512359, 0.024669195263412366, 0.03540305053185867, 0.05197901582308019, 0.07796285412871391, 0.12005723804106343, 0.19027202365768958" \
+            "0.008964999842769694, 0.02503948918915098, 0.036051624435489135, 0.052669488174602624, 0.07930105972679909, 0.12207314901882352, 0.19395177353433427" \
           );
         }
       }
@@ -459,26 +459,26 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00251322595871294, 0.002618002314685519, 0.0026408589792838045, 0.00264058005958419, 0.0026221891613780668, 0.002580355004421628, 0.0024989355720445284", \
-            "0.0023952379810820404, 0.0025020894056457053, 0.002526553349110247, 0.002525332090190768, 0.0025073588684196503, 0.0024647448170462623, 0.0023824114456644186", \
-            "0.0024938085975865997, 0.002605770956805264, 0.002630570731795126, 0.0026282411964144805, 0.002609583576444374, 0.0025666833686799184, 0.0024840464027845494", \
-            "0.002788665310244359, 0.00290783965658873, 0.002933010236538908, 0.0029309512283172278, 0.0029129015561418, 0.0028703099266293463, 0.0027874432689764194", \
-            "0.003601816427386503, 0.0037006574117236794, 0.0037236216065675955, 0.0037265572105095726, 0.003709895711422498, 0.0036679904631899364, 0.003585011532676076", \
-            "0.005565284778611157, 0.005646321579388749, 0.005674786786202916, 0.005673014999429201, 0.00565720045021112, 0.005616749380719221, 0.005535517377087113", \
-            "0.009895855484343128, 0.009985903247754424, 0.009998758947162694, 0.00999872164193274, 0.009986107617543507, 0.009946729632865744, 0.009868124465701723" \
+            "0.0024858170638415895, 0.0025910050640564966, 0.0026157556227235043, 0.002616563525150927, 0.0025998226997823565, 0.0025579981948539556, 0.002475592593904059", \
+            "0.00236724385639148, 0.002474138447269253, 0.002499324946757061, 0.0025007940605600923, 0.0024840515703122945, 0.0024413084294262707, 0.0023594077837516", \
+            "0.002465783298375917, 0.0025763885546250744, 0.0026013116250471102, 0.0026012628744811884, 0.0025841822306062992, 0.002542266969088779, 0.002459703157607902", \
+            "0.0027602167630649058, 0.002878275902874831, 0.002903596264057186, 0.002904220303615311, 0.0028871993506454476, 0.0028458599302711544, 0.002763428445083748", \
+            "0.0035739863899417633, 0.003672506252740989, 0.00369553473556448, 0.003698637593188109, 0.003682343803530163, 0.0036407567365192273, 0.003558859875271741", \
+            "0.0055378221725764076, 0.005620217491184588, 0.005647585188407272, 0.005646064803050161, 0.005630367439344874, 0.005590184069153538, 0.005509413759336699", \
+            "0.0098684736783089, 0.009959095295917398, 0.009972374708540644, 0.009972489259076305, 0.009959734645568272, 0.009920534218130052, 0.009841929908427038" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011062903825328858, 0.011146955896332165, 0.011158958460510376, 0.011169138500250404, 0.011182335505641586, 0.011197091675941767, 0.011212578089193263", \
-            "0.010434261730108634, 0.010525235378870778, 0.010537756263334242, 0.01054840357015747, 0.01056046705770874, 0.01057775788354436, 0.010596098249868673", \
-            "0.010425223603262769, 0.010524643059512421, 0.010536375554621596, 0.010548998684690053, 0.010562186854118964, 0.010581599362170523, 0.01060273179704259", \
-            "0.010883460276978509, 0.010997559062401107, 0.011012591246518107, 0.011025818450587907, 0.011041489193382933, 0.01106324537828011, 0.011088186159512143", \
-            "0.012375819878954733, 0.012481292211310393, 0.012496117155384819, 0.012512478975925655, 0.012531569917274379, 0.012557765111057847, 0.01259193304256479", \
-            "0.01589102219701527, 0.01599088809463362, 0.016005413590444193, 0.016023433662793875, 0.016044026810982066, 0.016077686500718003, 0.016126504667433227", \
-            "0.023176807791603082, 0.023283479638812613, 0.023299353265991467, 0.023308090314978904, 0.023329428035758767, 0.023365676253689453, 0.023430308744423478" \
+            "0.010995890884894785, 0.011080418136856892, 0.011091300090430764, 0.011103439657538822, 0.011116002629241414, 0.01113041058458389, 0.011146405583786878", \
+            "0.010349867124607776, 0.010438384802277507, 0.010449361925372592, 0.010461975861979084, 0.010475629380201528, 0.010490706009537299, 0.010509793579049125", \
+            "0.01033654960039314, 0.010434096715839569, 0.010445071927929693, 0.010458609445975434, 0.010472372990736428, 0.01049151395386118, 0.010510656243998195", \
+            "0.01079473730345181, 0.010905048583323276, 0.010920226547568631, 0.010935180819758979, 0.010950001433006762, 0.010970794226624742, 0.010995500067776233", \
+            "0.012286362994936488, 0.012387412332464326, 0.012403003060449601, 0.01241989242901361, 0.012438825228362762, 0.012461141926615344, 0.012494080682461437", \
+            "0.015801241095229873, 0.01589786179981002, 0.01591246033694291, 0.015929194084720145, 0.015948992569337673, 0.015976656224027472, 0.016022227005262922", \
+            "0.02308718015538745, 0.023191208713107994, 0.023204903589657388, 0.023215520038466237, 0.02323366951440436, 0.023265664027610343, 0.02332135445530362" \
           );
         }
       }
@@ -488,9 +488,9 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0024097075770400755, 0.002440857877359768, 0.0024598169494268133, 0.0024573371687174835, 0.0024395146077912377, 0.002398650598339105, 0.002317710137593301", \
+            "0.0024097077399415556, 0.002440857731359727, 0.0024598169494268133, 0.0024573371687174835, 0.0024395146077912377, 0.002398650598339105, 0.002317710137593301", \
             "0.0023230378201092717, 0.002365079068398446, 0.0023849707460261932, 0.002382873257533505, 0.002364477379373102, 0.002322858758135833, 0.0022413636930098996", \
-            "0.0024477286099392564, 0.002495361272209643, 0.002515286097420846, 0.002513176002418284, 0.0024947758560629205, 0.002453264887958771, 0.0023711628251160935", \
+            "0.002447728610432113, 0.002495361272209643, 0.002515286097420846, 0.002513176002418284, 0.0024947758560629205, 0.002453264887958771, 0.0023711628251160935", \
             "0.0028140309366325882, 0.002868525306724732, 0.0028883808455435235, 0.0028873584212092355, 0.0028687485818414027, 0.002826448779265209, 0.002744621983440065", \
             "0.0037227050226662935, 0.003794880755071469, 0.003796955670106415, 0.003797714995173353, 0.003779574724438635, 0.0037366061914782863, 0.003653873742241541", \
             "0.005755736498828032, 0.005805435325305131, 0.0058365417037935866, 0.005841478530801004, 0.0058247042782653006, 0.005781795147506678, 0.005697466633250587", \
@@ -501,13 +501,13 @@ library (ixbank_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0010061653812366747, 0.0010413229213932368, 0.0010663872680668, 0.0011531460602764573, 0.0013008256516799767, 0.001383879043642828, 0.001432636367927877", \
-            "0.0009410953438099007, 0.0009750240854276865, 0.0010004377923196013, 0.0010877963831434332, 0.0012362626183427528, 0.0013192442653117604, 0.00136849375508105", \
-            "0.0010872229417257686, 0.0011092607650773766, 0.001133996053162532, 0.001221033510546724, 0.0013699216147891892, 0.0014534884512097488, 0.0015017802853707163", \
-            "0.0014971456530618668, 0.001489360405412102, 0.0015130160427084991, 0.001599694813515017, 0.0017485215859739116, 0.0018307821417258591, 0.0018788085725646559", \
-            "0.002476186451807637, 0.002408247624147721, 0.002428070012189836, 0.0025121348574284525, 0.0026596634230354028, 0.0027424227380715297, 0.0027895476072258884", \
-            "0.004637036616975165, 0.004467286866390232, 0.0044757955173169925, 0.004554663937604062, 0.004701460751584753, 0.004783351564098256, 0.004830091182867838", \
-            "0.009158751499172812, 0.008881688177406958, 0.008863168593318444, 0.008925484198134184, 0.009066770081530376, 0.00914642193249731, 0.00919134882018311" \
+            "0.001006169529492968, 0.001041328074287177, 0.0010663921928958141, 0.0011531504660829686, 0.0013008034611470271, 0.0013833421868816175, 0.0014301184543275957", \
+            "0.0009410973864909376, 0.0009750291970226328, 0.0010004429221178272, 0.001087800641995029, 0.001236239319419924, 0.0013186740167136053, 0.0013660064001514453", \
+            "0.0010872252315619279, 0.0011092658564706265, 0.0011340011179710539, 0.0012210379489849704, 0.0013698993597745762, 0.0014529173273182911, 0.0014992375111146337", \
+            "0.001497148457111832, 0.0014893656860692846, 0.0015130211471448556, 0.0015996992053668095, 0.0017484988734178693, 0.0018301481589959832, 0.0018759423357657097", \
+            "0.002476189839077248, 0.002408252911204326, 0.0024280751888443954, 0.002512139306813168, 0.0026596417947767578, 0.0027418582631069718, 0.0027870637948148873", \
+            "0.00463704067634716, 0.004467291994960537, 0.004475800948500554, 0.004554668569786301, 0.004701403320270647, 0.004782783593745015, 0.00482703020730835", \
+            "0.009158755961182036, 0.008881693510855193, 0.008863173932263742, 0.00892548945606493, 0.009066750175093945, 0.00914584687509275, 0.00918885279391259" \
           );
         }
       }

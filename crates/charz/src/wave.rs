@@ -186,11 +186,17 @@ impl<'a> Stimulus<'a> {
     }
 
     /// Moves the cell into `target` by fast edges, one input at a time, by the shortest
-    /// path through valid states.
+    /// path through valid states, and lets it settle after the last of them.
     pub fn go_to(&mut self, target: &State) -> Result<(), Error> {
-        for pin in self.path(target)? {
+        let path = self.path(target)?;
+        for pin in &path {
             let at = self.now + SETTLE_GAP + FAST_RAMP / 2.0;
-            self.edge(&pin, at, FAST_RAMP)?;
+            self.edge(pin, at, FAST_RAMP)?;
+        }
+        // A measured edge right after the last setting edge would find the cell still
+        // switching, and its supply charge would hold part of the earlier edge's.
+        if !path.is_empty() {
+            self.now += SETTLE_GAP;
         }
         if self.state != *target {
             return fail(format!(
@@ -320,5 +326,23 @@ mod tests {
         assert!(we[0].end() < d[0].start(), "WE falls before D rises");
         stimulus.edge("WE", stimulus.now + 1e-9, 0.1e-9).unwrap();
         assert_eq!(stimulus.state.stored, Some(true));
+    }
+
+    #[test]
+    fn go_to_leaves_the_settling_gap_after_its_last_edge() {
+        let cell = latch();
+        let target = crate::cell::State {
+            inputs: vec![true, false, true],
+            stored: Some(false),
+        };
+        let mut stimulus = Stimulus::new(&cell, &target).unwrap();
+        stimulus.go_to(&target).unwrap();
+        let last = stimulus.inputs[0].edges[0].end();
+        assert!(stimulus.now - last >= SETTLE_GAP - 1e-18);
+
+        // already there: no edge and no gap
+        let mut settled = Stimulus::new(&cell, &stimulus.initial.clone()).unwrap();
+        settled.go_to(&stimulus.initial.clone()).unwrap();
+        assert_eq!(settled.now, 0.0);
     }
 }

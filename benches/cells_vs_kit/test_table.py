@@ -1,0 +1,266 @@
+import contextlib
+import io
+import tempfile
+import unittest
+from pathlib import Path
+
+import table
+
+SLEWS = (0.0186, 0.0966)
+LOADS = (0.001, 0.0234)
+VDD = 1.2
+
+
+# SYNTHETIC LIBRARIES
+# Every table is linear in its indices, a + b * slew + c * load, so interpolation gives
+# the same linear function and a figure can be worked out by hand.
+
+def linear(a, b=0.0, c=0.0):
+    return (a, b, c)
+
+
+def two_d(name, value):
+    a, b, c = value
+    rows = ", ".join(
+        '"' + ", ".join(f"{a + b * s + c * l:.9g}" for l in LOADS) + '"' for s in SLEWS)
+    return (f'{name} (T) {{\n index_1 ("{SLEWS[0]}, {SLEWS[1]}");\n'
+            f' index_2 ("{LOADS[0]}, {LOADS[1]}");\n values ( \\\n {rows} );\n}}\n')
+
+
+def one_d(name, value):
+    a, b, _ = value
+    row = ", ".join(f"{a + b * s:.9g}" for s in SLEWS)
+    return f'{name} (T) {{\n index_1 ("{SLEWS[0]}, {SLEWS[1]}");\n values ("{row}");\n}}\n'
+
+
+def constraint(name, value):
+    rows = ", ".join('"' + ", ".join(f"{value:.9g}" for _ in SLEWS) + '"' for _ in SLEWS)
+    return (f'{name} (C) {{\n index_1 ("{SLEWS[0]}, {SLEWS[1]}");\n'
+            f' index_2 ("{SLEWS[0]}, {SLEWS[1]}");\n values ({rows});\n}}\n')
+
+
+def arc(related, kind, rise, fall, rise_slew, fall_slew):
+    return (f'timing () {{\n related_pin : "{related}";\n timing_type : {kind};\n'
+            + two_d("cell_rise", rise) + two_d("cell_fall", fall)
+            + two_d("rise_transition", rise_slew) + two_d("fall_transition", fall_slew) + "}\n")
+
+
+def disable(related, rise, fall):
+    return (f'timing () {{\n related_pin : "{related}";\n timing_type : three_state_disable;\n'
+            + one_d("cell_rise", rise) + one_d("cell_fall", fall) + "}\n")
+
+
+def arc_power(related, rise, fall):
+    return (f'internal_power () {{\n related_pin : "{related}";\n'
+            + two_d("rise_power", rise) + two_d("fall_power", fall) + "}\n")
+
+
+def passive(when, rise, fall):
+    return (f'internal_power () {{\n when : "{when}";\n'
+            + one_d("rise_power", rise) + one_d("fall_power", fall) + "}\n")
+
+
+def checks(related, setup, hold):
+    text = ""
+    for kind, (rise, fall) in (("setup_falling", setup), ("hold_falling", hold)):
+        text += (f'timing () {{\n related_pin : "{related}";\n timing_type : {kind};\n'
+                 + constraint("rise_constraint", rise) + constraint("fall_constraint", fall) + "}\n")
+    return text
+
+
+def pin(name, capacitance, body=""):
+    return f"pin ({name}) {{\n capacitance : {capacitance};\n{body}}}\n"
+
+
+def cell(name, area, leakages, pins):
+    mean = sum(leakages) / len(leakages)
+    states = "".join(f'leakage_power () {{\n value : {v};\n when : "S{i}";\n}}\n'
+                     for i, v in enumerate(leakages))
+    return f"cell ({name}) {{\n area : {area};\n cell_leakage_power : {mean};\n{states}{''.join(pins)}}}\n"
+
+
+def library(name, cells):
+    return f"/* test */\nlibrary ({name}) {{\n nom_voltage : {VDD};\n{''.join(cells)}}}\n"
+
+
+STORED = "(D&IQ)|(!D&!IQ)"
+
+
+def ours():
+    z = (arc("D", "combinational", linear(0.10, 1, 2), linear(0.09, 1, 2), linear(0.03), linear(0.02))
+         + arc("WE", "rising_edge", linear(0.12, 1, 2), linear(0.11, 1, 2), linear(0.03), linear(0.02))
+         + arc("RE", "three_state_enable", linear(0.04, 1, 2), linear(0.02, 1, 2), linear(0.03), linear(0.02))
+         + disable("RE", linear(0.005), linear(0.03))
+         + arc_power("D", linear(0.003), linear(0.012))
+         + arc_power("WE", linear(0.0025), linear(0.011))
+         + arc_power("RE", linear(0.0024), linear(0.001)))
+    return library("ixbank_tt", [cell("ix_lat_x1", 32.6592, [200, 300], [
+        pin("D", 0.009, checks("WE", (0.0186, 0.0342), (-0.0176, -0.0332))
+            + passive("!WE", linear(-0.0005), linear(0.001))),
+        pin("WE", 0.005, passive(STORED, linear(-0.0009), linear(0.0074))),
+        pin("RE", 0.0043),
+        pin("Z", 0.0016, z),
+    ])])
+
+
+def kit():
+    q = (arc("D", "combinational", linear(0.20, 0, 10), linear(0.18, 0, 10), linear(0.02, 0, 1), linear(0.03, 0, 1))
+         + arc("GATE", "rising_edge", linear(0.16, 0, 10), linear(0.17, 0, 10), linear(0.025, 0, 1), linear(0.022, 0, 1))
+         + arc_power("D", linear(0.010), linear(0.012))
+         + arc_power("GATE", linear(0.015), linear(0.016)))
+    latch = cell("sg13g2_dlhq_1", 30.8448, [300, 400], [
+        pin("D", 0.0027, checks("GATE", (0.0913, 0.0298), (-0.0903, -0.0288))
+            + passive("!GATE", linear(0.010), linear(0.005))),
+        pin("GATE", 0.003, passive(STORED, linear(0.0127), linear(0.012))),
+        pin("Q", 0, q),
+    ])
+    z = (arc("A", "combinational", linear(0.05, 1, 2), linear(0.04, 0.5, 2), linear(0.05), linear(0.04))
+         + arc("TE_B", "three_state_enable", linear(0.05), linear(0.06), linear(0.05), linear(0.04))
+         + disable("TE_B", linear(0.04), linear(0.02))
+         + arc_power("A", linear(0.011), linear(0.013))
+         + arc_power("TE_B", linear(0.015), linear(0.014)))
+    buffer = cell("sg13g2_ebufn_2", 18.144, [200, 240], [
+        pin("A", 0.003, passive("TE_B", linear(0.001), linear(0.001))),
+        pin("TE_B", 0.0054),
+        pin("Z", 0.0056, z),
+    ])
+    return library("sg13g2_charz_tt", [latch, buffer])
+
+
+def rows(ours_text=None, kit_text=None):
+    found = table.rows_of(table.parse_liberty(ours_text or ours(), "ours"),
+                          table.parse_liberty(kit_text or kit(), "kit"))
+    return {row.label: row for row in found}
+
+
+class Reading(unittest.TestCase):
+    def test_groups_attributes_and_tables(self):
+        lib = table.parse_liberty(ours(), "ours")
+        cell = table.cell_of(lib, "ix_lat_x1")
+        self.assertEqual(cell.number("area"), 32.6592)
+        self.assertEqual(table.pin_of(cell, "Z").attribute("capacitance"), "0.0016")
+        group = table.timing(cell, "Z", "D", "combinational")
+        lookup = table.lookup(group, "cell_rise")
+        self.assertEqual(lookup.index_1, list(SLEWS))
+        self.assertEqual(len(lookup.values), 2)
+        self.assertAlmostEqual(table.leakage(cell), 250.0)
+
+    def test_interpolation_inside_and_just_past_the_index(self):
+        group = table.timing(table.cell_of(table.parse_liberty(ours()), "ix_lat_x1"), "Z", "D", "combinational")
+        lookup = table.lookup(group, "cell_rise")
+        self.assertAlmostEqual(table.interpolate(lookup, 0.05, 0.010), 0.10 + 0.05 + 0.020)
+        self.assertAlmostEqual(table.interpolate(lookup, SLEWS[1], LOADS[1]), 0.10 + SLEWS[1] + 2 * LOADS[1])
+        for slew, load in ((0.0185999, 0.01), (0.0966001, 0.01), (0.05, 0.0009999), (0.05, 0.0234001)):
+            with self.assertRaises(table.TableError):
+                table.interpolate(lookup, slew, load)
+        with self.assertRaises(table.TableError):
+            table.interpolate(lookup, 0.05)
+        one = table.lookup(table.timing(table.cell_of(table.parse_liberty(ours()), "ix_lat_x1"),
+                                        "Z", "RE", "three_state_disable"), "cell_rise")
+        self.assertAlmostEqual(table.interpolate(one, 0.05), 0.005)
+        with self.assertRaises(table.TableError):
+            table.interpolate(one, 0.05, 0.01)
+
+    def test_garbled_text_fails(self):
+        cases = [
+            (ours().replace(' area : 32.6592;', ' area : 32.6592'), "expected ;"),
+            (ours().replace('"WE";', '"WE;', 1), "string never ends"),
+            (ours()[:-3], "expected }"),
+            (ours().replace("area : 32.6592", "area : 3x"), "not a number"),
+            (ours().replace("0.0043", "nan"), "not finite"),
+            (ours().replace('/* test */', '/* test'), "comment never ends"),
+            (ours().replace('index_2 ("0.001, 0.0234")', 'index_2 ("0.001, 0.0234, 0.039")', 1), "values are not"),
+            (ours().replace('index_1 ("0.0186, 0.0966")', 'index_1 ("0.0966, 0.0186")', 1), "does not rise"),
+            (ours().replace("cell_leakage_power : 250.0", "cell_leakage_power : 251"), "not the mean"),
+            (ours().replace(" area : 32.6592;", " area : 32.6592;\n area : 30;"), "given twice"),
+        ]
+        for text, says in cases:
+            with self.assertRaises(table.TableError, msg=says) as caught:
+                rows(ours_text=text)
+            self.assertIn(says, str(caught.exception))
+
+    def test_missing_figures_fail(self):
+        cases = [
+            (kit().replace('timing_type : hold_falling;', 'timing_type : hold_rising;'), "hold_falling"),
+            (kit().replace('pin (TE_B)', 'pin (TEB)'), "TE_B"),
+            (kit().replace('"TE_B";\n timing_type : three_state_enable', '"TE_B";\n timing_type : three_state_enablx'),
+             "three_state_enable"),
+            (kit().replace('when : "!GATE"', 'when : "GATE"'), "!GATE"),
+            (kit().replace("fall_transition (T)", "fall_transitio (T)"), "fall_transition"),
+            (kit().replace("cell (sg13g2_ebufn_2)", "cell (sg13g2_ebufn_1)"), "sg13g2_ebufn_2"),
+            (kit().replace(" nom_voltage : 1.2;\n", ""), "nom_voltage"),
+            (kit().replace(" nom_voltage : 1.2;", " nom_voltage : 1.08;"), "1.08 V"),
+        ]
+        for text, says in cases:
+            with self.assertRaises(table.TableError, msg=says) as caught:
+                rows(kit_text=text)
+            self.assertIn(says, str(caught.exception))
+
+    def test_two_groups_where_one_is_wanted_fail(self):
+        doubled = ours().replace('internal_power () {\n related_pin : "RE";',
+                                 'internal_power () {\n related_pin : "WE";')
+        with self.assertRaises(table.TableError) as caught:
+            rows(ours_text=doubled)
+        self.assertIn("2 internal_power groups", str(caught.exception))
+
+
+class Figures(unittest.TestCase):
+    def test_the_pair_adds_its_two_arcs_at_the_buffers_pin_load(self):
+        found = rows()
+        c_a = 0.003
+        # D to Q rising at the A load, then A to Z rising at Q's rising slew
+        q_delay, q_slew = 0.20 + 10 * c_a, 0.02 + c_a
+        z_delay = 0.05 + q_slew + 2 * 0.010
+        self.assertAlmostEqual(found["D to Z, Z rise"].kit, q_delay + z_delay)
+        self.assertAlmostEqual(found["D to Z, Z rise"].ours, 0.10 + 0.0186 + 0.020)
+        # falling uses the falling tables of both cells
+        q_delay, q_slew = 0.18 + 10 * c_a, 0.03 + c_a
+        self.assertAlmostEqual(found["D to Z, Z fall"].kit, q_delay + 0.04 + 0.5 * q_slew + 0.020)
+        self.assertAlmostEqual(found["WE (GATE) rise to Z, Z rise"].kit,
+                               0.16 + 10 * c_a + 0.05 + 0.025 + c_a + 0.020)
+        self.assertAlmostEqual(found["Z rise slew, D to Z"].kit, 0.05)
+        self.assertAlmostEqual(found["Z fall slew, D to Z"].ours, 0.02)
+        # a rising Q also charges A from the latch's supply
+        self.assertAlmostEqual(found["energy, D to Z, Z rise"].kit, 0.010 + 0.011 + c_a * VDD * VDD)
+        self.assertAlmostEqual(found["energy, D to Z, Z fall"].kit, 0.012 + 0.013)
+
+    def test_single_cell_figures(self):
+        found = rows()
+        self.assertAlmostEqual(found["area"].kit, 30.8448 + 18.144)
+        self.assertAlmostEqual(found["leakage, mean of states"].kit, 350 + 220)
+        self.assertAlmostEqual(found["leakage, mean of states"].ours, 250)
+        self.assertAlmostEqual(found["setup of D rising, to WE (GATE) falling"].kit, 0.0913)
+        self.assertAlmostEqual(found["setup of D falling, to WE (GATE) falling"].ours, 0.0342)
+        self.assertAlmostEqual(found["hold of D rising, to WE (GATE) falling"].ours, -0.0176)
+        self.assertAlmostEqual(found["capacitance of RE (TE_B)"].kit, 0.0054)
+        self.assertAlmostEqual(found["capacitance of Z, driver off"].ours, 0.0016)
+        self.assertAlmostEqual(found["RE rise (TE_B fall) to Z enable, Z rise"].kit, 0.05)
+        self.assertAlmostEqual(found["RE rise (TE_B fall) to Z enable, Z rise"].ours, 0.04 + 0.0186 + 0.020)
+        self.assertAlmostEqual(found["RE fall (TE_B rise) to Z disable, Z from high"].kit, 0.02)
+        self.assertAlmostEqual(found["energy, D with WE (GATE) low, rise"].kit, 0.010)
+        self.assertAlmostEqual(found["energy, WE (GATE) with D at the stored level, fall"].ours, 0.0074)
+
+    def test_main_prints_the_table_and_fails_on_a_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            for corner in table.CORNERS:
+                path = root / table.OURS.format(corner=corner)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(ours())
+                path = root / table.KIT.format(corner=corner)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(kit())
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                self.assertEqual(table.main(["--root", folder]), 0)
+            self.assertIn("| D to Z, Z rise | ps |", out.getvalue())
+            self.assertIn("Input slew 18.6 ps, load on Z 10 fF", out.getvalue())
+            (root / table.KIT.format(corner=table.CORNERS[1])).unlink()
+            error = io.StringIO()
+            with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(error):
+                self.assertEqual(table.main(["--root", folder]), 1)
+            self.assertIn("sg13g2_charz_ss_1p08V_125C.lib", error.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -11,7 +11,7 @@ make          # builds every cell and view
 make test     # unit tests, the build, the pin-access bench, extraction and the whole sign-off run
 ```
 
-`make` writes the GDS to `build/gds/` and the other views to `build/views/`. The committed views (`rules/`, `cdl/`, `lef/`) are refreshed with `make commit-views` after a change to the generator, and the sign-off run holds them equal to a fresh build.
+`make` writes the GDS to `build/gds/` and the other views to `build/views/`. The committed views (`rules/`, `cdl/`, `lef/`, `lib/`, `verilog/`) are refreshed with `make commit-views` after a change to the generator or the characterisation, and the sign-off run holds them equal to a fresh build. The Liberty files come from `ixbank charz`, which characterises the netlist that `signoff extract` writes from the layout at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), and the Verilog models from `ixbank verilog`, which reads the typical Liberty.
 
 ## Tools
 
@@ -38,9 +38,9 @@ The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. T
 | `crates/` | rules, geom, sizer, topology, cells, views and the `ixbank` command |
 | `specs/` | one spec per cell |
 | `rules/sg13g2.toml` | rules table, written by `ixbank rules` from the kit |
-| `cdl/`, `lef/` | committed views, written by `ixbank` |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `ixbank` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `benches/` | ngspice studies and the OpenROAD pin-access bench |
+| `benches/` | ngspice studies, the OpenROAD pin-access bench and the comparison with the kit's cells |
 | `doc/` | design notes and the design review table |
 | `tests/cases/` | test inputs written for this project |
 | `tests/faults/` | planted faults, patches that signoff applies to a copy |
