@@ -259,7 +259,10 @@ def kit_lefs():
 
 
 def platform():
-    folder = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / PLATFORM
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise BenchError("FLOW_HOME is not set: it names the OpenROAD-flow-scripts flow folder")
+    folder = Path(flow) / PLATFORM
     for name in ("make_tracks.tcl", "fastroute.tcl"):
         if not (folder / name).is_file():
             raise BenchError(f"platform file not found: {folder / name}")

@@ -430,5 +430,30 @@ class EndToEndTest(unittest.TestCase):
         self.assertTrue(all(row.endswith("| - |") for row in rows))
 
 
+
+class PlatformTest(unittest.TestCase):
+
+    def test_missing_flow_home_fails(self):
+        saved = os.environ.pop("FLOW_HOME", None)
+        try:
+            with self.assertRaisesRegex(run.BenchError, "FLOW_HOME is not set"):
+                run.platform()
+        finally:
+            if saved is not None:
+                os.environ["FLOW_HOME"] = saved
+
+    def test_flow_home_without_the_platform_fails(self):
+        saved = os.environ.get("FLOW_HOME")
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["FLOW_HOME"] = folder
+            try:
+                with self.assertRaisesRegex(run.BenchError, "platform file not found"):
+                    run.platform()
+            finally:
+                if saved is None:
+                    os.environ.pop("FLOW_HOME", None)
+                else:
+                    os.environ["FLOW_HOME"] = saved
+
 if __name__ == "__main__":
     unittest.main()
