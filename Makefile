@@ -12,7 +12,7 @@ define stage
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access extract charz bench-charz cells-vs-kit signoff test clean
+.PHONY: all generator views commit-views rules-table unit-tests listed-misses pin-access flow-tests flow extract charz bench-charz cells-vs-kit signoff test clean
 
 all: views
 
@@ -45,6 +45,31 @@ listed-misses:
 pin-access: views
 	$(call stage,pin access,python3 benches/pin_access/run.py --site $(VIEWS)/lef/ixbank_site.lef $(CELLS:%=$(VIEWS)/lef/%.lef))
 
+# ALLCELLS BLOCK
+# Every row cell placed and routed by the flow on the unchanged ihp-sg13g2 platform
+FLOW_RUN := build/flow/allcells
+FLOW_LOGS := $(FLOW_RUN)/logs/ihp-sg13g2/allcells/base
+FLOW_REPORTS := $(FLOW_RUN)/reports/ihp-sg13g2/allcells/base
+FLOW_RESULTS := $(FLOW_RUN)/results/ihp-sg13g2/allcells/base
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_RUN) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/allcells/config.mk NUM_CORES=$$(nproc)
+
+flow-tests:
+	$(call stage,flow tests,cd flow/allcells && python3 -m unittest -q)
+
+# The whole flow runs afresh, and its output goes to flow.log, whose end is
+# printed when a stage fails.
+flow: flow-tests views
+	@test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_RUN)
+	python3 flow/allcells/netlist.py $(CONFIG) $(FLOW_RUN)/allcells.v
+	@echo "cores: $$(nproc)"
+	$(call stage,allcells flow,$(ORFS) > $(FLOW_RUN)/flow.log 2>&1 || { tail -40 $(FLOW_RUN)/flow.log; false; })
+	@$(ORFS) elapsed
+	$(ORFS) 3_place.odb.def > $(FLOW_RUN)/def.log 2>&1 || { cat $(FLOW_RUN)/def.log; false; }
+	python3 flow/allcells/phases.py --config $(CONFIG) --netlist $(FLOW_RUN)/allcells.v $(FLOW_RESULTS)/3_place.odb.def
+	python3 flow/allcells/route_check.py $(FLOW_LOGS) $(FLOW_REPORTS)
+
 extract: views
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG) $(CELLS))
 
@@ -71,7 +96,7 @@ signoff: charz
 	@echo "== pending items (signoff/pending)"; cat signoff/pending
 	$(call stage,signoff run,$(SIGNOFF) run $(CONFIG))
 
-test: unit-tests listed-misses pin-access signoff
+test: unit-tests listed-misses pin-access flow signoff
 
 clean:
 	rm -rf build

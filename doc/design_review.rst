@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read in several rounds. The first round gave findings DR1 to DR12, each shown by a failing case, and the plan was changed for each. The second round gave four cases, found by reading the plan and not simulated, which are numbered C1 to C4 here. A routed trial of the first ix_lat_x1 gave four findings, T1 to T4, and a reading of the changed plan gave five more, numbered CR1 to CR5 here (R1 to R5 in the review). These tables say, for each, what was done in the project and which test or run covers it. A row whose part is not built yet names the part that will carry its test, and stands in signoff/pending under an ``ixbank-plan:`` key or under the signoff item that will pass when it is built.
 
-Of the findings below, T1, T2, T3, CR3 and CR5 were checked by a run or a test on the redrawn cell (named in each row). T1 and T2 were seen in the trial's own runs and are not reproduced here, and their final proof is a routed block that does not exist yet. CR1, CR2 and CR4 were only read: their parts are not built.
+Of the findings below, T1, T2, T3, CR2, CR3 and CR5 were checked by a run or a test on the redrawn cell (named in each row). T1 and T2 were seen in the trial's own runs and are not reproduced on the first layout here. CR1 and CR4 were only read: their parts are not built.
 
 First round
 -----------
@@ -36,7 +36,7 @@ First round
      - high
      - ORFS synthesis ends in ``check -assert``, which refuses two three-state drivers on one net, so the rf16x8 variant with shared read bit lines stops before floorplan.
      - Our own Yosys script maps the decoders and glue, and the joined netlist enters the flow through SYNTH_NETLIST_FILES.
-     - Not built. The rf16x8 study will carry the run. Pending as ``ixbank-plan:DR4``.
+     - Partly built. flow/allcells enters the flow through SYNTH_NETLIST_FILES with eight three-state bit lines of four drivers each, and floorplan accepts them (doc/allcells.md). The ix cells must be dont_touch through eliminate_dead_logic and released after floorplan, or global_connect leaves their supply pins unconnected. The rf16x8 study will carry the rest. Pending as ``ixbank-plan:DR4``.
    * - DR5
      - high
      - The layer map holds only metals and vias, so a generator that takes every layer from it stops at Activ.
@@ -46,7 +46,7 @@ First round
      - high
      - On the ihp-sg13g2 platform ADDITIONAL_LIBS is never read, so Yosys does not know the ix cells.
      - The flow uses ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS.
-     - Not built. flow/allcells will carry the run. Pending as ``ixbank-plan:DR6``.
+     - Built. flow/allcells/config.mk sets ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the flow reads ix_lat_x1's Liberty at both corners (``make flow``, doc/allcells.md). There is no fast Liberty yet, so the flow runs with ``CORNERS = typ slow``, pending as ``ixbank-plan:fast_corner``.
    * - DR7
      - high
      - Characterisation as first planned takes 24 to 42 minutes on 2 cores, and CI would reach 75 minutes.
@@ -126,17 +126,17 @@ An 8-word by 4-bit array of the first ix_lat_x1 with a kit-cell decoder was take
      - high
      - With the platform's own Metal2 tracks (0.42 um pitch), global routing stopped with DRT-0073, no access point on RE, whose pin was a 0.16 um bar beside gate tracks.
      - Every signal pin is at least 0.23 um wide (sg13g2_inv_1 Y, from the rules table) and holds the kit's Via1 pad at the Metal1 spacing from every other net.
-     - ``cargo test -p cells``: ``every_signal_pin_holds_the_kits_via_pad``, with ``via_landing`` tested just past each limit. ``make pin-access`` (doc/pin_access.md): on the first layout RE had no access point at three phases in every flip, on the redrawn cell every pin has one at all seven phases in all four flips. A routed block with the platform's own tracks is still to come (flow/allcells), pending as ``ixbank:routed``.
+     - ``cargo test -p cells``: ``every_signal_pin_holds_the_kits_via_pad``, with ``via_landing`` tested just past each limit. ``make pin-access`` (doc/pin_access.md): on the first layout RE had no access point at three phases in every flip, on the redrawn cell every pin has one at all seven phases in all four flips. ``make flow`` (doc/allcells.md): 32 ix_lat_x1 routed with the platform's own tracks at all seven phases in all four flips, no DRT-0073 and no detailed-route violation, and signoff's routed check passes.
    * - T2
      - high
      - The kit's DRC found M2.b between a power-grid via on a rail and the cell's own Metal2 (q and qb crossed the middle rail on Metal2).
      - No cell draws Metal2 or Via1. q, qb, we_n, re_n, WE and RE cross the middle rail as gate columns.
-     - ``cargo test -p cells``: ``no_cell_draws_metal2``. The kit's DRC passes on the redrawn cell in ``signoff run``. The routed proof, with ix cells under VDD and VSS TopMetal1 stripes, is flow/allcells, pending as ``ixbank:routed``.
+     - ``cargo test -p cells``: ``no_cell_draws_metal2``. The kit's DRC passes on the redrawn cell in ``signoff run``. ``make flow``: ix_lat_x1 under the VSS and the VDD TopMetal1 stripe in every flip, with the via stack on its middle rail, and signoff's routed check (the kit's KLayout DRC and LVS of 6_final.gds) passes.
    * - T3
      - medium
      - signoff's abutment item placed ix_lat_x1 only against itself, because kit cells are added only where ``library.abuts`` names them.
-     - ``library.abuts`` names 13 kit cells: the inverter, NAND and buffer of a decoder, the cells the latch is compared with, a scan flip-flop with diffusion at its edge, and the fill and decap cells.
-     - ``signoff run``, abutment item: no violation on 55 side-by-side junctions in 8 rows, with the kit cells listed in doc/ix_lat_x1.md.
+     - ``library.abuts`` names 14 kit cells: the inverter, NAND and buffers of a decoder and of the flow's port buffers, the cells the latch is compared with, a scan flip-flop with diffusion at its edge, and the fill and decap cells.
+     - ``signoff run``, abutment item: no violation on 59 side-by-side junctions in 9 rows, with the kit cells listed in doc/ix_lat_x1.md.
    * - T4
      - medium
      - ``ixbank gds`` ran the cell's own gate-against-netlist and abutment checks before writing, so a layout fault would end as a failed build, which signoff counts as no catch (DR2).
@@ -166,7 +166,7 @@ The template and the second-round fixes were read once more after the routed tri
      - medium
      - With the platform's grid the first VDD TopMetal1 stripe is 51.4 um into the core, so a narrow block never puts an ix cell's middle VDD rail under a VDD via stack.
      - flow/allcells is at least 60 um wide and places cells under a VDD and a VSS stripe.
-     - Read only. Not built: flow/allcells will carry it. Pending as ``ixbank-plan:CR2``.
+     - Built. flow/allcells has a 100 um core; in each flip one ix_lat_x1 lies wholly under the VSS stripe (32.66 to 34.86 um) and one under the VDD stripe (70.46 to 72.66 um), whose via stack lands on the cell's middle rail. ``make flow``: phases.py fails when a stripe case is missing. signoff's routed check passes the kit's DRC on it.
    * - CR3
      - medium
      - An on-track via inside each pin at all seven phases is met by only 60 of the kit's 283 signal pins, which route through off-track access.
@@ -184,3 +184,5 @@ The template and the second-round fixes were read once more after the routed tri
      - ``cargo test -p cells``: ``piece_of_the_shortest_length_stays_and_one_step_shorter_goes``, ``gap_near_a_side_edge_runs_to_the_edge``, ``middle_strip_is_cut_around_each_crossing``, ``crossing_outside_the_cell_or_no_piece_left_fails``. The redrawn ix_lat_x1 has seven crossings in one gap and passes the kit's DRC.
 
 One point that this review found sound does not hold in charz. A ``stop when`` condition set in a control loop carries over to the next transient unless it is deleted: without ``delete all`` it halted a later run at 1.01 ns. charz deletes it, runs ``op`` (so that the new stop is not refused as lying in the past) and sets the stop again before each transient, and its log parser requires one halt per transient (``cargo test -p charz``, ``garbled_or_faulty_logs_fail``).
+
+A second point that the review of the changed plan found sound needs a caveat. set_dont_touch does keep every three-state driver through eliminate_dead_logic, but a cell still dont_touch at the power-grid stage is left out of global_connect (ODB-0383), and its supply pins stay unconnected. flow/allcells therefore releases the ix cells after floorplan, and route_check.py fails on any ODB-0383 (doc/allcells.md).

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+INVERTER = "sg13g2_inv_1"
+NAND = "sg13g2_nand2_1"
+
+PLACEMENTS = 28  # seven Metal2 phases in four flips
+
+
+class NetlistError(Exception):
+    pass
+
+
+class Module:
+    def __init__(self):
+        self.ports = []  # (direction, name, width)
+        self.wires = []
+        self.cells = []
+
+    def port(self, direction, name, width=1):
+        self.ports.append((direction, name, width))
+
+    def wire(self, name):
+        self.wires.append(name)
+        return name
+
+    def cell(self, master, name, pins):
+        self.cells.append((master, name, pins))
+
+
+# DECODER
+# Each word's enable is the port enable ANDed with its address match, from two nand2_1
+# and two inv_1. One inverter per address bit gives its complement.
+def decoder(module, prefix, address, enable, words):
+    bits = (words - 1).bit_length()
+    complements = []
+    for bit in range(bits):
+        net = module.wire(f"{prefix}_n{bit}")
+        module.cell(INVERTER, f"{prefix}_inv{bit}", {"A": f"{address}[{bit}]", "Y": net})
+        complements.append(net)
+    outputs = []
+    for word in range(words):
+        terms = [f"{address}[{bit}]" if word >> bit & 1 else complements[bit] for bit in range(bits)]
+        if len(terms) != 2:
+            raise NetlistError(f"{prefix}: the decoder takes two address bits, not {len(terms)}")
+        match_n = module.wire(f"{prefix}_w{word}_match_n")
+        match = module.wire(f"{prefix}_w{word}_match")
+        select_n = module.wire(f"{prefix}_w{word}_n")
+        select = module.wire(f"{prefix}_w{word}")
+        module.cell(NAND, f"{prefix}_w{word}_nand0", {"A": terms[1], "B": terms[0], "Y": match_n})
+        module.cell(INVERTER, f"{prefix}_w{word}_inv0", {"A": match_n, "Y": match})
+        module.cell(NAND, f"{prefix}_w{word}_nand1", {"A": match, "B": enable, "Y": select_n})
+        module.cell(INVERTER, f"{prefix}_w{word}_inv1", {"A": select_n, "Y": select})
+        outputs.append(select)
+    return outputs
+
+
+# ROW CELLS
+# ix_lat_x1 as a 4-word by 8-bit latch file. The D pins of a column share a data port,
+# and its Z pins share one read bit line into a kit inverter. A kit buffer there would
+# not stay, because global placement removes buffers.
+def latch_file(module, cell):
+    words, bits = 4, 8
+    name = "lat"
+    module.port("input", f"{name}_d", bits)
+    module.port("output", f"{name}_qn", bits)
+    module.port("input", f"{name}_wa", 2)
+    module.port("input", f"{name}_we")
+    module.port("input", f"{name}_ra", 2)
+    module.port("input", f"{name}_re")
+
+    write = decoder(module, f"{name}_wdec", f"{name}_wa", f"{name}_we", words)
+    read = decoder(module, f"{name}_rdec", f"{name}_ra", f"{name}_re", words)
+    for bit in range(bits):
+        line = module.wire(f"{name}_bl{bit}")
+        for word in range(words):
+            module.cell(cell, f"{name}_w{word}_b{bit}", {
+                "D": f"{name}_d[{bit}]", "WE": write[word], "RE": read[word], "Z": line})
+        module.cell(INVERTER, f"{name}_rinv{bit}", {"A": line, "Y": f"{name}_qn[{bit}]"})
+    return words * bits
+
+
+WIRINGS = {"ix_lat_x1": latch_file}
+
+
+def read_cells(config):
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise NetlistError(f"{config}: {error}")
+    cells = data.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
+        raise NetlistError(f"{config}: [library] cells is not a list of cell names")
+    return cells
+
+
+def build(cells):
+    module = Module()
+    for cell in cells:
+        if cell not in WIRINGS:
+            raise NetlistError(f"{cell} has no wiring in flow/allcells/netlist.py")
+        count = WIRINGS[cell](module, cell)
+        if count < PLACEMENTS:
+            raise NetlistError(f"{cell}: {count} instances, the placement needs {PLACEMENTS}")
+    return module
+
+
+def verilog(module, command):
+    lines = [f"// Written by {command}", "// Every ix row cell between a kit decoder and kit inverters.",
+             f"module allcells ({', '.join(name for _, name, _ in module.ports)});"]
+    for direction, name, width in module.ports:
+        lines.append(f"  {direction} {'' if width == 1 else f'[{width - 1}:0] '}{name};")
+    lines.append("")
+    lines += [f"  wire {name};" for name in module.wires]
+    lines.append("")
+    for master, name, pins in module.cells:
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        lines.append(f"  {master} {name} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Structural netlist of the allcells block")
+    parser.add_argument("config", help="signoff configuration with [library] cells")
+    parser.add_argument("output", help="Verilog file to write")
+    args = parser.parse_args(argv)
+    try:
+        cells = read_cells(args.config)
+        module = build(cells)
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    command = f"flow/allcells/netlist.py {args.config} {args.output}"
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(verilog(module, command))
+    print(f"wrote {output}: {len(module.cells)} instances")
+
+    # config.mk takes the LEF and GDS of these cells
+    cells_mk = output.with_name("cells.mk")
+    cells_mk.write_text(f"# Written by {command}\nIX_CELLS = {' '.join(cells)}\n")
+    print(f"wrote {cells_mk}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import phases
+
+HERE = Path(__file__).resolve().parent
+CELL = "ix_cell_x1"
+WIDTH = 4320
+HEIGHT = 7560
+VDD_STRIPE = (70460, 72660)
+ORIENTS = {"R0": "N", "MY": "FN", "MX": "FS", "R180": "S"}
+
+LEF = f"""VERSION 5.8 ;
+MACRO {CELL}
+    CLASS CORE ;
+    SIZE 4.32 BY 7.56 ;
+    SITE IxbankSite2H ;
+END {CELL}
+END LIBRARY
+"""
+
+
+def netlist_text():
+    names = [name for name, *_ in placements()] + ["kit_inv"]
+    cells = [f"  {'sg13g2_inv_1' if name == 'kit_inv' else CELL} {name} (.A(a));" for name in names]
+    return "\n".join(["// Written by test", "module block (a);", "  input a;", *cells, "endmodule"]) + "\n"
+
+
+def placements(skip=(), stripes=True, vdd_x=69600, vss_x=31680):
+    """Every phase in every flip on a row pair each, and one cell under each stripe."""
+    found = []
+    for pair, flip in enumerate(ORIENTS):
+        y = 22680 + 2 * HEIGHT * pair
+        for phase in range(7):
+            if (flip, phase) in skip:
+                continue
+            # 0.48 um sites from 0 meet the 0.42 um tracks at 60 k mod 420, and
+            # k = 77 + 15 phase keeps 7.2 um between cells, clear of both stripes
+            k = 77 + 15 * phase
+            found.append((f"{flip}_{phase}", CELL, "FIXED", 480 * k, y, ORIENTS[flip]))
+    if stripes:
+        y = 22680 + 2 * HEIGHT * 4
+        found.append(("under_vss", CELL, "FIXED", vss_x, y, "N"))
+        found.append(("under_vdd", CELL, "FIXED", vdd_x, y, "FS"))
+    return found
+
+
+def def_text(insts=None, tracks="TRACKS X 420 DO 333 STEP 420 LAYER Metal2 ;",
+             row="ROW ROW_25 IxbankSite2H 20160 22680 N DO 208 BY 1 STEP 480 0 ;", end_components=True,
+             vdd_wire="+ ROUTED TopMetal1 2200 + SHAPE STRIPE ( 71560 6180 ) ( * 133680 )", vss_center=33760):
+    insts = placements() if insts is None else insts
+    lines = [
+        "VERSION 5.8 ;", "DESIGN allcells ;", "UNITS DISTANCE MICRONS 1000 ;",
+        "DIEAREA ( 0 0 ) ( 140000 140000 ) ;",
+        "ROW ROW_0 CoreSite 20160 22680 N DO 208 BY 1 STEP 480 0 ;", row,
+        tracks, "TRACKS Y 420 DO 333 STEP 420 LAYER Metal2 ;",
+        f"COMPONENTS {len(insts) + 1} ;",
+        "    - kit_inv sg13g2_inv_1 + PLACED ( 40000 40000 ) FS ;",
+    ]
+    for name, cell, status, x, y, orient in insts:
+        lines.append(f"    - {name} {cell} + SOURCE NETLIST + {status} ( {x} {y} ) {orient} ;")
+    if end_components:
+        lines.append("END COMPONENTS")
+    lines += [
+        "SPECIALNETS 2 ;",
+        "    - VDD ( PIN VDD ) ( under_vdd VDD ) + USE POWER",
+        f"      {vdd_wire}",
+        "      NEW TopMetal1 5000 + SHAPE RING ( 6160 6180 ) ( 6160 133680 )",
+        "      NEW TopMetal1 0 + SHAPE STRIPE ( 71560 74080 ) via6_7_2200_2200_1_1_1960_1960",
+        "      NEW Metal1 440 + SHAPE FOLLOWPIN ( 20160 26460 ) ( 120000 26460 ) ;",
+        "    - VSS ( PIN VSS ) + USE GROUND",
+        f"      + ROUTED TopMetal1 2200 + SHAPE STRIPE ( {vss_center} 6180 ) ( {vss_center} 133680 ) ;",
+        "END SPECIALNETS",
+        "END DESIGN",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def judge(text, cells=(CELL,)):
+    design = phases.parse_def(text, "test.def")
+    return phases.judge(design, list(cells), {CELL: (WIDTH, HEIGHT)})
+
+
+NETLIST = netlist_text()
+
+
+class PlacementCases(unittest.TestCase):
+    def test_every_phase_flip_and_stripe_passes(self):
+        rows, misses = judge(def_text())
+        self.assertEqual(misses, [])
+        self.assertEqual(len(rows), 30)
+        stripes = {row[0]: row[5] for row in rows}
+        self.assertEqual(stripes["under_vdd"], "VDD")
+        self.assertEqual(stripes["under_vss"], "VSS")
+        self.assertEqual(stripes["R0_0"], "-")
+        flips = {row[0]: row[2] for row in rows}
+        self.assertEqual([flips[f"{flip}_3"] for flip in ORIENTS], list(ORIENTS))
+
+    def test_phase_is_read_from_the_track_origin(self):
+        rows, _ = judge(def_text())
+        phase = {row[0]: row[4] for row in rows}
+        self.assertEqual([phase[f"R0_{k}"] for k in range(7)],
+                         ["0.00", "0.06", "0.12", "0.18", "0.24", "0.30", "0.36"])
+        self.assertEqual(phase["under_vss"], "0.18")  # 31.68 mod 0.42
+
+    def test_missing_phase_fails(self):
+        _, misses = judge(def_text(placements(skip={("MY", 6)})))
+        self.assertEqual(misses, [f"{CELL}: no instance in MY at phase 0.36 um"])
+
+    def test_missing_flip_fails(self):
+        skip = {("R180", phase) for phase in range(7)}
+        _, misses = judge(def_text(placements(skip=skip)))
+        self.assertEqual(misses, [f"{CELL}: no instance in R180 at phase "
+                                  "0.00, 0.06, 0.12, 0.18, 0.24, 0.30, 0.36 um"])
+
+    def test_missing_stripes_fail(self):
+        _, misses = judge(def_text(placements(stripes=False)))
+        self.assertEqual(misses, [f"{CELL}: no instance wholly under a TopMetal1 VDD stripe",
+                                  f"{CELL}: no instance wholly under a TopMetal1 VSS stripe"])
+
+    def test_stripe_edges_on_the_cell_edges_pass(self):
+        # cells from 68.34 to 72.66 um and from 32.64 to 36.96 um, with the VSS stripe
+        # moved onto the phase grid
+        insts = placements(vdd_x=VDD_STRIPE[1] - WIDTH, vss_x=32640)
+        _, misses = judge(def_text(insts, vss_center=32640 + 1100))
+        self.assertEqual(misses, [])
+
+    def test_stripe_one_unit_right_of_the_cell_fails(self):
+        insts = placements(vdd_x=VDD_STRIPE[1] - WIDTH)
+        rows, misses = judge(def_text(insts, vdd_wire="+ ROUTED TopMetal1 2200 + SHAPE STRIPE "
+                                                      "( 71561 6180 ) ( * 133680 )"))
+        self.assertEqual({row[0]: row[5] for row in rows}["under_vdd"], "VDD part")
+        self.assertEqual(misses, [f"{CELL}: no instance wholly under a TopMetal1 VDD stripe"])
+
+    def test_stripe_one_unit_left_of_the_cell_fails(self):
+        insts = placements(vss_x=32640)
+        rows, misses = judge(def_text(insts, vss_center=32640 + 1100 - 1))
+        self.assertEqual({row[0]: row[5] for row in rows}["under_vss"], "VSS part")
+        self.assertEqual(misses, [f"{CELL}: no instance wholly under a TopMetal1 VSS stripe"])
+
+    def test_stripe_given_as_a_path_with_a_star(self):
+        design = phases.parse_def(def_text(), "test.def")
+        self.assertIn(phases.Stripe("VDD", 70460, 72660, 6180, 133680), design.stripes)
+        self.assertEqual(len(design.stripes), 2)  # ring, via and followpin are not stripes
+
+    def test_off_grid_instance_fails(self):
+        insts = placements()
+        name, cell, status, x, y, orient = insts[0]
+        insts[0] = (name, cell, status, x + 30, y, orient)
+        _, misses = judge(def_text(insts))
+        self.assertIn(f"{name}: x {x + 30} is off the 60 phase grid", misses)
+
+    def test_rotated_instance_fails(self):
+        insts = placements()
+        insts[0] = insts[0][:5] + ("W",)
+        _, misses = judge(def_text(insts))
+        self.assertIn(f"{insts[0][0]}: orientation W is not a flip of a row cell", misses)
+
+    def test_placed_not_fixed_fails(self):
+        insts = placements()
+        insts[0] = (insts[0][0], CELL, "PLACED") + insts[0][3:]
+        _, misses = judge(def_text(insts))
+        self.assertIn(f"{insts[0][0]}: PLACED, not fixed", misses)
+
+    def test_listed_cell_without_instance_fails(self):
+        _, misses = judge(def_text(), cells=(CELL, "ix_other_x1"))
+        self.assertIn("ix_other_x1: no LEF macro", misses)
+
+
+class GarbledInput(unittest.TestCase):
+    def assert_refused(self, text, says):
+        with self.assertRaises(phases.PhaseError) as caught:
+            judge(text)
+        self.assertIn(says, str(caught.exception))
+
+    def test_components_without_end(self):
+        self.assert_refused(def_text(end_components=False), "COMPONENTS section has no END")
+
+    def test_no_metal2_tracks(self):
+        self.assert_refused(def_text(tracks=""), "no single vertical Metal2 track pattern")
+
+    def test_no_double_height_row(self):
+        self.assert_refused(def_text(row=""), "no single IxbankSite2H row step")
+
+    def test_coordinate_not_a_number(self):
+        insts = placements()
+        insts[0] = insts[0][:3] + ("1O0", insts[0][4], insts[0][5])
+        self.assert_refused(def_text(insts), "is not a number: '1O0'")
+
+    def test_stripe_point_cut_short(self):
+        self.assert_refused(def_text(vdd_wire="+ ROUTED TopMetal1 2200 + SHAPE STRIPE ( 71560 ) ( * 133680 )"),
+                            "point of VDD is garbled")
+
+    def test_star_in_the_first_point(self):
+        self.assert_refused(def_text(vdd_wire="+ ROUTED TopMetal1 2200 + SHAPE STRIPE ( * 6180 ) ( * 133680 )"),
+                            "first point of a wire of VDD has '*'")
+
+    def test_truncated_file(self):
+        text = def_text()
+        self.assert_refused(text[:text.index("SPECIALNETS") + 20], "SPECIALNETS")
+
+    def test_empty_file(self):
+        self.assert_refused("", "no UNITS DISTANCE MICRONS")
+
+
+class Command(unittest.TestCase):
+    def run_command(self, def_body, lef_body=LEF, netlist=None):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / f"{CELL}.lef").write_text(lef_body)
+            config = folder / "cells.toml"
+            config.write_text(f'[library]\ncells = ["{CELL}"]\nlef = ["{folder}/{{cell}}.lef"]\n')
+            path = folder / "block.def"
+            if def_body is not None:
+                path.write_text(def_body)
+            options = []
+            if netlist is not None:
+                (folder / "block.v").write_text(netlist)
+                options = ["--netlist", str(folder / "block.v")]
+            return subprocess.run([sys.executable, str(HERE / "phases.py"), "--config", str(config),
+                                   *options, str(path)], capture_output=True, text=True)
+
+    def test_passes_and_prints_each_instance(self):
+        result = self.run_command(def_text())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(sum(1 for line in result.stdout.splitlines() if f" {CELL} " in line), 30)
+
+    def test_missing_phase_exits_1(self):
+        result = self.run_command(def_text(placements(skip={("R0", 0)})))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no instance in R0 at phase 0.00 um", result.stderr)
+
+    def test_every_netlist_instance_placed_passes(self):
+        result = self.run_command(def_text(), netlist=NETLIST)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_netlist_instance_not_placed_exits_1(self):
+        result = self.run_command(def_text(), netlist=NETLIST.replace(
+            "endmodule", "  sg13g2_buf_1 read_buffer (.A(a), .X(b));\nendmodule"))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("read_buffer: in the netlist, not in the placed block", result.stderr)
+
+    def test_netlist_without_instances_exits_1(self):
+        result = self.run_command(def_text(), netlist="module block ();\nendmodule\n")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("block.v: no instance", result.stderr)
+
+    def test_missing_def_exits_1(self):
+        result = self.run_command(None)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("No such file", result.stderr)
+
+    def test_lef_without_size_exits_1(self):
+        result = self.run_command(def_text(), LEF.replace("    SIZE 4.32 BY 7.56 ;\n", ""))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"macro {CELL} has no SIZE", result.stderr)
+
+    def test_lef_without_the_cell_exits_1(self):
+        result = self.run_command(def_text(), "VERSION 5.8 ;\nEND LIBRARY\n")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"{CELL}: no LEF macro", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

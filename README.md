@@ -8,7 +8,8 @@ On a fresh machine two commands do everything:
 
 ```
 make          # builds every cell and view
-make test     # unit tests, the build, the pin-access bench, extraction and the whole sign-off run
+make test     # unit tests, the build, the pin-access bench, the allcells block, extraction,
+              # characterisation and the whole sign-off run
 ```
 
 `make` writes the GDS to `build/gds/` and the other views to `build/views/`. The committed views (`rules/`, `cdl/`, `lef/`, `lib/`, `verilog/`) are refreshed with `make commit-views` after a change to the generator or the characterisation, and the sign-off run holds them equal to a fresh build. The Liberty files come from `ixbank charz`, which characterises the netlist that `signoff extract` writes from the layout at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), and the Verilog models from `ixbank verilog`, which reads the typical Liberty.
@@ -17,7 +18,7 @@ make test     # unit tests, the build, the pin-access bench, extraction and the 
 
 The machine comes with the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD and Yosys, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts in `$FLOW_HOME`. Rust (cargo) is taken from `/root/.cargo/bin`.
 
-`.ci/run` installs with apt-get only those of make, python3, rsync, patch and git that are missing, and fetches the Rust crates with `cargo fetch --locked`. It stops if signoff, ngspice, magic, netgen, klayout, openroad or cargo is not found or `$PDK_ROOT` holds no `ihp-sg13g2`, and otherwise calls `make test`.
+`.ci/run` installs with apt-get only those of make, python3, rsync, patch and git that are missing, and fetches the Rust crates with `cargo fetch --locked`. It stops if signoff, ngspice, magic, netgen, klayout, openroad, yosys or cargo is not found, if `$PDK_ROOT` holds no `ihp-sg13g2`, or if `$FLOW_HOME` holds no OpenROAD-flow-scripts with the ihp-sg13g2 platform, and otherwise calls `make test`.
 
 ## Sign-off
 
@@ -40,6 +41,7 @@ The area is that of the placement boundary, printed by `ixbank gds ix_lat_x1`. T
 | `rules/sg13g2.toml` | rules table, written by `ixbank rules` from the kit |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `ixbank` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `flow/allcells/` | the block that places and routes every row cell with OpenROAD-flow-scripts |
 | `benches/` | ngspice studies, the OpenROAD pin-access bench and the comparison with the kit's cells |
 | `doc/` | design notes and the design review table |
 | `tests/cases/` | test inputs written for this project |

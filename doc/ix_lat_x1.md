@@ -97,8 +97,8 @@ The WE and RE figures are held against that hand calculation by the tests of the
 
 ## Abutment with kit cells
 
-signoff/ixbank.toml names the kit cells that an ix cell stands beside in a block in `library.abuts`. In the `signoff run` of this change, the abutment check placed ix_lat_x1 in 8 double rows and reported no violation on 55 side-by-side junctions. Its array (build/signoff/ixbank/abutment/placed.gds) was read by placement boundary width: beside and between the ix cells it holds sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_4, sg13g2_ebufn_2, sg13g2_mux4_1, sg13g2_dlhq_1, sg13g2_sdfrbp_1, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, and cells 1.92 um wide (sg13g2_nand2_1 or sg13g2_decap_4, which the width does not tell apart). sg13g2_einvn_2 is as wide as ix_lat_x1, so it could not be told apart by width either. The flips of the placed cells were not read back.
+signoff/ixbank.toml names the kit cells that an ix cell stands beside in a block in `library.abuts`. In the `signoff run` of this change, the abutment check placed ix_lat_x1 in 9 double rows and reported no violation on 59 side-by-side junctions. Its array (build/signoff/ixbank/abutment/placed.gds) was read by placement boundary width and height: beside and between 39 ix_lat_x1 it holds sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_4, sg13g2_einvn_2, sg13g2_ebufn_2, sg13g2_mux4_1, sg13g2_dlhq_1, sg13g2_sdfrbp_1, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, and 16 cells 1.92 um wide (sg13g2_nand2_1, sg13g2_buf_1 or sg13g2_decap_4, which the width does not tell apart). The flips of the placed cells were not read back.
 
 ## Layout checks
 
-`signoff run signoff/ixbank.toml` passes drc, lvs, pex, lef, abutment, original and rebuilt on this layout. The first layout, with q and qb crossing the middle rail on Metal2, passed the same checks, but it gave an M2.b error beside a power-grid via in a routed block and had no access point on RE at three phases in each flip. No routed block of the redrawn cell exists yet.
+`signoff run signoff/ixbank.toml` passes drc, lvs, pex, lef, abutment, original and rebuilt on this layout. The first layout, with q and qb crossing the middle rail on Metal2, passed the same checks, but it gave an M2.b error beside a power-grid via in a routed block and had no access point on RE at three phases in each flip. The redrawn cell routes in flow/allcells with the platform's own tracks and power grid, and signoff's routed check passes on that block (doc/allcells.md).
