@@ -4,7 +4,7 @@ IXBANK := target/release/ixbank
 CONFIG := signoff/ixbank.toml
 CELLS := ix_lat_x1 ix_wldrv_x4 ix_rdmux4_x1
 VIEWS := build/views
-BENCHES := write_skew stack_order pin_access wldrv_load fo_chain
+BENCHES := write_skew stack_order pin_access wldrv_load fo_chain settled_arcs
 
 # Each stage prints its wall time, so that the CI log shows where the budget goes.
 define stage
