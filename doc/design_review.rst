@@ -51,7 +51,7 @@ First round
      - high
      - Characterisation as first planned takes 24 to 42 minutes on 2 cores, and CI would reach 75 minutes.
      - The slowest side state is searched at the grid's corners only, bisection starts from its neighbour, windows follow slew and load, and the time step is the coarsest within 1 ps of a 1 ps reference.
-     - Built for ix_lat_x1: side states at the four corners (``worst.rs``), searches started from their neighbour, windows from slew and load, steps checked against a 1 ps reference. ``ixbank charz ix_lat_x1`` at tt and ss took 135 s of wall time on 2 cores (374 ngspice processes, 1,876 table entries, 144 searches with 830 bisection steps), above the 109 s share per cell of the 20-minute budget. ix_wldrv_x4 took 35.8 s alone and 39.6 s inside ``taskset -c 0,1 make bench-charz``, which gave 167 s for both cells. ``taskset -c 2,3 make bench-charz`` at commit 5a50568, with two CI runs sharing the machine, took 539 s for the three cells: 146.6 s for ix_lat_x1, 51.6 s for ix_wldrv_x4 and 340.4 s for ix_rdmux4_x1, where 832 of 2128 transients measure pin capacitance in every legal state. ix_rdmux4_x1 is three times over the share. ``make bench-charz`` prints the figure. Pending as ``ixbank-plan:DR7`` until the budget table is corrected.
+     - Built for ix_lat_x1: side states at the four corners (``worst.rs``), searches started from their neighbour, windows from slew and load, steps checked against a 1 ps reference. Against the 109 s share per cell of the 20-minute budget, ``taskset -c 4,5 make bench-charz``, with each measured delay edge in a run of its own, took 417 s for the three cells: 109.2 s for ix_lat_x1, 40.5 s for ix_wldrv_x4 and 267.6 s for ix_rdmux4_x1, where 832 of 3424 transients measure pin capacitance in every legal state. ix_rdmux4_x1 is 2.5 times over the share. ``make bench-charz`` prints the figure. Pending as ``ixbank-plan:DR7`` until the budget table is corrected.
    * - DR8
      - high
      - Area goals against a NAND2 and a buffer cannot be met by a driver with both polarities, nor by a five-input match AND against and4_1.
@@ -76,7 +76,7 @@ First round
      - medium
      - A 20 ps time step moves one table entry by 1.3 ps against a 5 ps step, close to the 2 ps limit.
      - The step is chosen per arc against a 1 ps reference, held by a test on one arc per cell kind.
-     - Built. ``cargo test -p charz --test ngspice``: ``time_step_holds_the_d_to_z_arc_within_1_ps_of_a_1_ps_reference`` runs all 49 points of the D to Z arc at tt; the worst difference is 0.62 ps (a 50 ps cap on the step gives 1.25 ps and fails). ``time_step_holds_the_a_to_wl_arc_within_1_ps_of_a_1_ps_reference`` does the same for ix_wldrv_x4's A to WL arc at tt, within 0.89 ps. ``time_step_holds_the_d2_to_y_arc_within_1_ps_of_a_1_ps_reference`` fails on ix_rdmux4_x1's slowest data arc by 1.04 ps (the falling slew at 2.5074 ns and 64.8 fF), and stays in as a listed miss run by ``make listed-misses`` (``ixbank-miss:charz:rdmux4_time_step``). Each later cell kind adds its own arc to this test.
+     - Built. ``cargo test -p charz --test ngspice``: ``time_step_holds_the_d_to_z_arc_within_1_ps_of_a_1_ps_reference`` runs all 49 points of the D to Z arc at tt; the worst difference is 0.63 ps (a 50 ps cap on the step gives 1.25 ps and fails). ``time_step_holds_the_a_to_wl_arc_within_1_ps_of_a_1_ps_reference`` does the same for ix_wldrv_x4's A to WL arc at tt, within 0.88 ps. ``time_step_holds_the_d2_to_y_arc_within_1_ps_of_a_1_ps_reference`` fails on ix_rdmux4_x1's slowest data arc by 1.23 ps (the falling slew at 2.5074 ns and 64.8 fF), and stays in as a listed miss run by ``make listed-misses`` (``ixbank-miss:charz:rdmux4_time_step``). Each later cell kind adds its own arc to this test.
 
 Second round
 ------------

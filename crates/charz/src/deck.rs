@@ -33,6 +33,7 @@ pub struct Point {
     pub held: Vec<Vec<(f64, f64)>>, // PWL points per output (Held)
     pub halt: f64,       // the last time a measure reads
     pub step: f64,       // the largest time step
+    pub stored: Option<bool>, // a closed latch's level at the operating point (.nodeset)
 }
 
 impl Point {
@@ -121,6 +122,18 @@ impl Setup<'_> {
         names
     }
 
+    /// The one stored level that every point of a deck starts from, if any.
+    fn stored_level(points: &[Point]) -> Result<Option<bool>, Error> {
+        let first = points.first().and_then(|p| p.stored);
+        if let Some(other) = points.iter().find(|p| p.stored != first) {
+            return fail(format!(
+                "point {} starts from another stored level than point {}",
+                other.label, points[0].label
+            ));
+        }
+        Ok(first)
+    }
+
     pub fn transient_deck(&self, bench: Bench, points: &[Point]) -> Result<String, Error> {
         let cell = self.cell;
         let vdd = self.corner.vdd;
@@ -160,6 +173,14 @@ impl Setup<'_> {
             ".model preset sw vt=0.5 vh=0.2 ron={PRESET_ON_OHMS} roff=1e12\n.option {OPTIONS}"
         )
         .unwrap();
+        if let Some(level) = Self::stored_level(points)? {
+            let node = cell
+                .state_net
+                .as_ref()
+                .ok_or_else(|| Error(format!("{} has no stored node to steer", cell.name)))?;
+            let volts = if level { vdd } else { 0.0 };
+            writeln!(text, ".nodeset v(xdut.{})={volts}", net(node)).unwrap();
+        }
 
         // CONTROL
         let vectors = self.vectors(bench).join(" ");
@@ -325,5 +346,83 @@ impl Setup<'_> {
         )
         .unwrap();
         Ok(text)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::*;
+    use crate::cell::tests_support::latch;
+    use crate::corner::parse_corners;
+
+    const CORNER: &str =
+        "kind = \"cells\"\n[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n";
+
+    fn point(label: &str, stored: Option<bool>) -> Point {
+        Point {
+            bench: Bench::Drive,
+            label: label.to_string(),
+            inputs: [true, false, true].into_iter().map(Wave::new).collect(),
+            loads: vec![1e-15],
+            presets: BTreeMap::new(),
+            held: Vec::new(),
+            halt: 1e-9,
+            step: 1e-12,
+            stored,
+        }
+    }
+
+    fn deck(cell: &Cell, points: &[Point]) -> Result<String, Error> {
+        let corner = &parse_corners(CORNER).unwrap()[0];
+        let netlist = Netlist {
+            path: PathBuf::from("cell.spice"),
+            ports: ["D", "WE", "RE", "Z", "VDD", "VSS"]
+                .map(String::from)
+                .to_vec(),
+            nets: Vec::new(),
+        };
+        let setup = Setup {
+            cell,
+            netlist: &netlist,
+            corner,
+            kit: Path::new("kit"),
+        };
+        setup.transient_deck(Bench::Drive, points)
+    }
+
+    #[test]
+    fn a_closed_latch_starts_at_its_stored_level() {
+        let cell = latch();
+        let text = deck(&cell, &[point("one", Some(true)), point("two", Some(true))]).unwrap();
+        assert_eq!(text.matches(".nodeset").count(), 1);
+        assert!(text.contains(".nodeset v(xdut.q)=1.2\n"), "{text}");
+        let low = deck(&cell, &[point("one", Some(false))]).unwrap();
+        assert!(low.contains(".nodeset v(xdut.q)=0\n"), "{low}");
+        let free = deck(&cell, &[point("one", None)]).unwrap();
+        assert!(!free.contains(".nodeset"), "{free}");
+    }
+
+    #[test]
+    fn points_of_one_deck_share_their_stored_level() {
+        let cell = latch();
+        for levels in [
+            [Some(true), Some(false)],
+            [None, Some(true)],
+            [Some(false), None],
+        ] {
+            let points = [point("one", levels[0]), point("two", levels[1])];
+            let error = deck(&cell, &points).unwrap_err();
+            assert!(error.0.contains("another stored level"), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_cell_without_a_stored_node_cannot_be_steered() {
+        let mut cell = latch();
+        cell.state_net = None;
+        let error = deck(&cell, &[point("one", Some(true))]).unwrap_err();
+        assert!(error.0.contains("no stored node"), "{error}");
     }
 }

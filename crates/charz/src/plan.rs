@@ -52,7 +52,7 @@ pub struct Counts {
     pub transients: usize,
     pub operating_points: usize,
     pub corner_runs: usize,  // the side states at the table's corners
-    pub table_runs: usize,   // swept points, each with every direction of its arc
+    pub table_runs: usize,   // swept points, one run for each direction of its arc
     pub table_points: usize, // entries of delay, slew, energy and disable tables
     pub capacitance_runs: usize,
     pub searches: usize,
@@ -143,8 +143,8 @@ struct CornerEntry {
     window: Window,
 }
 
-/// Runs of an arc's side states at the table's corners; one run takes the k-th rising
-/// and the k-th falling side state. Returns the number of runs.
+/// Runs of an arc's side states at the table's corners, one for each state and
+/// direction. Returns the number of runs.
 fn push_arc_corners(
     cell: &Cell,
     corner: usize,
@@ -152,43 +152,34 @@ fn push_arc_corners(
     tasks: &mut Vec<Task>,
     entries: &mut Vec<CornerEntry>,
 ) -> Result<usize, Error> {
-    let sides = cell.side_states(&cell.arcs[arc_index])?;
-    let pairs = sides[0].1.len().max(sides[1].1.len());
     let mut runs = 0;
-    for k in 0..pairs {
-        let mut segments = Vec::new();
-        let mut members = Vec::new();
-        for (high, states) in [&sides[1], &sides[0]] {
-            if let Some(state) = states.get(k) {
-                segments.push(Segment {
-                    before: state.clone(),
-                    high: *high,
-                });
-                members.push((*high, k));
-            }
-        }
-        for (i, j) in CORNERS {
-            let (point, windows) = delay_point(
-                cell,
-                arc_index,
-                &segments,
-                SLEWS_NS[i] * NS,
-                LOADS_PF[j] * PF,
-                None,
-            )?;
-            for ((high, state), window) in members.iter().zip(windows) {
+    for (high, states) in cell.side_states(&cell.arcs[arc_index])?.iter().rev() {
+        for (state_index, state) in states.iter().enumerate() {
+            let segment = Segment {
+                before: state.clone(),
+                high: *high,
+            };
+            for (i, j) in CORNERS {
+                let (point, window) = delay_point(
+                    cell,
+                    arc_index,
+                    &segment,
+                    SLEWS_NS[i] * NS,
+                    LOADS_PF[j] * PF,
+                    None,
+                )?;
                 entries.push(CornerEntry {
                     corner,
                     arc: arc_index,
                     high: *high,
-                    state: *state,
+                    state: state_index,
                     point: (i, j),
                     task: tasks.len(),
                     window,
                 });
+                runs += 1;
+                tasks.push(Task::Transient { corner, point });
             }
-            runs += 1;
-            tasks.push(Task::Transient { corner, point });
         }
     }
     Ok(runs)
@@ -253,30 +244,21 @@ fn plan_arc(
     Ok(plan)
 }
 
-/// One swept point of an arc: its slowest side states one after the other, with the
-/// window and step that the corner runs predict, or a fixed step.
+/// The runs of one swept point of an arc, one for each direction's slowest side state,
+/// with the window and step that the corner runs predict, or a fixed step.
 fn sweep_point(
     cell: &Cell,
     plan: &ArcPlan,
     i: usize,
     j: usize,
     step: Option<f64>,
-) -> Result<(Point, Vec<Window>), Error> {
+) -> Result<Vec<(Point, Window)>, Error> {
     let (slew, load) = (SLEWS_NS[i] * NS, LOADS_PF[j] * PF);
-    let segments: Vec<Segment> = [1, 0]
-        .into_iter()
-        .filter_map(|direction| {
-            plan.chosen[direction].as_ref().map(|state| Segment {
-                before: state.clone(),
-                high: direction == 1,
-            })
-        })
-        .collect();
-    let mut predictions = [Prediction {
-        delay: 0.0,
-        slew: 0.0,
-    }; 2];
-    for (direction, prediction) in predictions.iter_mut().enumerate() {
+    let mut runs = Vec::new();
+    for direction in [1, 0] {
+        let Some(state) = &plan.chosen[direction] else {
+            continue;
+        };
         let table = &plan.predictions[direction];
         let delays = [
             [table[0][0].delay, table[0][1].delay],
@@ -286,17 +268,22 @@ fn sweep_point(
             [table[0][0].slew, table[0][1].slew],
             [table[1][0].slew, table[1][1].slew],
         ];
-        *prediction = Prediction {
+        let prediction = Prediction {
             delay: bilinear(&delays, slew, load),
             slew: bilinear(&edges, slew, load).max(MIN_STEP * STEP_SHARE),
         };
+        let segment = Segment {
+            before: state.clone(),
+            high: direction == 1,
+        };
+        let (mut point, window) =
+            delay_point(cell, plan.arc, &segment, slew, load, Some(prediction))?;
+        if let Some(step) = step {
+            point.step = step;
+        }
+        runs.push((point, window));
     }
-    let (mut point, windows) =
-        delay_point(cell, plan.arc, &segments, slew, load, Some(predictions))?;
-    if let Some(step) = step {
-        point.step = step;
-    }
-    Ok((point, windows))
+    Ok(runs)
 }
 
 /// Delay and slew, in that order, of the falling and the rising output.
@@ -330,20 +317,17 @@ pub fn sweep_arc(
     let plan = plan_arc(cell, &request.corners[corner], corner, arc, &entries, &done)?;
     let mut tasks = Vec::new();
     let mut windows = Vec::new();
-    for (i, j) in points {
-        let (point, point_windows) = sweep_point(cell, &plan, *i, *j, step)?;
-        windows.push(point_windows);
-        tasks.push(Task::Transient { corner, point });
+    for (number, (i, j)) in points.iter().enumerate() {
+        for (point, window) in sweep_point(cell, &plan, *i, *j, step)? {
+            windows.push((number, window));
+            tasks.push(Task::Transient { corner, point });
+        }
     }
     let done = executor.run(tasks)?;
-    let mut found = Vec::new();
-    for (result, point_windows) in done.iter().zip(&windows) {
-        let mut both = [None, None];
-        for window in point_windows {
-            let timing = measure_timing(result, cell, arc, request.corners[corner].vdd, window)?;
-            both[usize::from(window.high)] = Some((timing.delay, timing.slew));
-        }
-        found.push(both);
+    let mut found: Vec<Swept> = vec![[None, None]; points.len()];
+    for (result, (number, window)) in done.iter().zip(&windows) {
+        let timing = measure_timing(result, cell, arc, request.corners[corner].vdd, window)?;
+        found[*number][usize::from(window.high)] = Some((timing.delay, timing.slew));
     }
     Ok(found)
 }
@@ -356,7 +340,7 @@ enum Sweep {
         arc: usize,
         i: usize,
         j: usize,
-        windows: Vec<Window>,
+        window: Window,
     },
     Disable {
         corner: usize,
@@ -401,7 +385,7 @@ fn record(
             arc,
             i,
             j,
-            windows,
+            window,
         } => {
             let tables = results[*corner]
                 .delays
@@ -411,18 +395,15 @@ fn record(
                     slew: [None, None],
                     energy: [None, None],
                 });
-            for window in windows {
-                let direction = usize::from(window.high);
-                let result =
-                    measure_delay(done, cell, *arc, vdd, loads[*j], window, &leaks[*corner])?;
-                for (table, value) in [
-                    (&mut tables.delay, result.delay),
-                    (&mut tables.slew, result.slew),
-                    (&mut tables.energy, result.energy),
-                ] {
-                    table[direction].get_or_insert_with(|| vec![vec![f64::NAN; size.1]; size.0])
-                        [*i][*j] = value;
-                }
+            let direction = usize::from(window.high);
+            let result = measure_delay(done, cell, *arc, vdd, loads[*j], window, &leaks[*corner])?;
+            for (table, value) in [
+                (&mut tables.delay, result.delay),
+                (&mut tables.slew, result.slew),
+                (&mut tables.energy, result.energy),
+            ] {
+                table[direction].get_or_insert_with(|| vec![vec![f64::NAN; size.1]; size.0])[*i]
+                    [*j] = value;
             }
         }
         Sweep::Disable {
@@ -855,17 +836,18 @@ pub fn characterise(request: &Request) -> Result<Outcome, Error> {
             }
             for i in 0..slews.len() {
                 for j in 0..grid_loads.len() {
-                    let (point, windows) = sweep_point(cell, plan, i, j, None)?;
-                    queue.push((
-                        Sweep::Delay {
-                            corner,
-                            arc: plan.arc,
-                            i,
-                            j,
-                            windows,
-                        },
-                        point,
-                    ));
+                    for (point, window) in sweep_point(cell, plan, i, j, None)? {
+                        queue.push((
+                            Sweep::Delay {
+                                corner,
+                                arc: plan.arc,
+                                i,
+                                j,
+                                window,
+                            },
+                            point,
+                        ));
+                    }
                 }
             }
         }
@@ -939,7 +921,7 @@ pub fn characterise(request: &Request) -> Result<Outcome, Error> {
                 &grid_loads,
             )?;
             executor.counts.table_points += match sweep {
-                Sweep::Delay { windows, .. } => 3 * windows.len(),
+                Sweep::Delay { .. } => 3,
                 _ => 2,
             };
         }

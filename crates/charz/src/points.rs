@@ -165,59 +165,50 @@ pub(crate) fn loads(cell: &Cell, output: &str, load: f64) -> Vec<f64> {
         .collect()
 }
 
+/// One measured edge of an arc, alone in its run: the cell starts at the operating point
+/// of the edge's side state, so that every node has settled as it does once the inputs
+/// have held for long.
 pub(crate) fn delay_point(
     cell: &Cell,
     arc_index: usize,
-    segments: &[Segment],
+    segment: &Segment,
     slew: f64,
     load: f64,
-    predictions: Option<[Prediction; 2]>,
-) -> Result<(Point, Vec<Window>), Error> {
+    prediction: Option<Prediction>,
+) -> Result<(Point, Window), Error> {
     let arc = &cell.arcs[arc_index];
     let ramp = ramp_of_slew(slew);
-    let mut stimulus = Stimulus::new(cell, &segments[0].before)?;
-    let mut windows = Vec::new();
-    let mut step = CORNER_MAX_STEP;
-    for segment in segments {
-        stimulus.go_to(&segment.before)?;
-        if arc.kind == ArcKind::Enable {
-            stimulus.preset(&arc.output, !segment.high)?;
-        }
-        let prediction = predictions.map(|p| p[usize::from(segment.high)]);
-        let start = stimulus.now + LEAD;
-        let input_rises = !stimulus.state.inputs[cell.input_index(&arc.related)?];
-        let edge = stimulus.edge(&arc.related, start + ramp / 2.0, ramp)?;
-        let to = match prediction {
-            Some(p) => {
-                step = step.min(swept_step(p.slew));
-                (edge.at + swept_settle(&p)).max(edge.end() + SETTLE_MARGIN)
-            }
-            None => {
-                let (settle, corner_step) = corner_bounds(load, ramp);
-                step = step.min(corner_step);
-                edge.end() + settle
-            }
-        };
-        windows.push(Window {
-            before: segment.before.clone(),
-            after: stimulus.state.clone(),
-            high: segment.high,
-            input_rises,
-            from: start - LEAD / 2.0,
-            to,
-        });
-        stimulus.now = to;
+    let mut stimulus = Stimulus::settled(cell, &segment.before)?;
+    if arc.kind == ArcKind::Enable {
+        stimulus.preset(&arc.output, !segment.high)?;
     }
+    let start = stimulus.now + LEAD;
+    let input_rises = !stimulus.state.inputs[cell.input_index(&arc.related)?];
+    let edge = stimulus.edge(&arc.related, start + ramp / 2.0, ramp)?;
+    let (to, step) = match prediction {
+        Some(p) => (
+            (edge.at + swept_settle(&p)).max(edge.end() + SETTLE_MARGIN),
+            swept_step(p.slew),
+        ),
+        None => {
+            let (settle, step) = corner_bounds(load, ramp);
+            (edge.end() + settle, step)
+        }
+    };
+    let window = Window {
+        before: segment.before.clone(),
+        after: stimulus.state.clone(),
+        high: segment.high,
+        input_rises,
+        from: start - LEAD / 2.0,
+        to,
+    };
     let label = format!(
         "{}->{} {:?} from {}, slew {} ns, load {} pF",
         arc.related,
         arc.output,
         arc.kind,
-        segments
-            .iter()
-            .map(|s| cell.describe(&s.before))
-            .collect::<Vec<_>>()
-            .join(" then "),
+        cell.describe(&segment.before),
         slew / NS,
         load / PF
     );
@@ -228,10 +219,11 @@ pub(crate) fn delay_point(
         loads: loads(cell, &arc.output, load),
         presets: stimulus.presets.clone(),
         held: Vec::new(),
-        halt: stimulus.now,
+        halt: to,
         step,
+        stored: segment.before.stored,
     };
-    Ok((point, windows))
+    Ok((point, window))
 }
 
 pub(crate) fn leak_between(leaks: &BTreeMap<State, Leak>, window: &Window) -> Result<f64, Error> {
@@ -255,6 +247,29 @@ pub(crate) fn supply_energy(
     Ok(-vdd * trace.integral(&name, from, to)?)
 }
 
+/// A latch's stored node must keep the level of the side state from the operating point
+/// up to the measured edge.
+pub(crate) fn held_from_the_start(
+    trace: &Trace,
+    cell: &Cell,
+    vdd: f64,
+    window: &Window,
+) -> Result<(), Error> {
+    if let (Some(node), Some(stored)) = (&cell.state_net, window.before.stored) {
+        let name = format!("v(xdut.{})", node.to_ascii_lowercase());
+        for at in [0.0, window.from] {
+            let level = trace.at(&name, at)?;
+            if stored_level(level, vdd) != Some(stored) {
+                return fail(format!(
+                    "the stored node {node} is at {level:.3} V at {at:e} s, not at the level of {}",
+                    cell.describe(&window.before)
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
 pub(crate) fn measure_timing(
     done: &Done,
     cell: &Cell,
@@ -272,6 +287,8 @@ pub(crate) fn measure_timing(
         output_rises: window.high,
     };
     let timing = edge_timing(&done.trace, edges, vdd, window.from, window.to)
+        .map_err(|e| Error(format!("{}: {e}", done.name())))?;
+    held_from_the_start(&done.trace, cell, vdd, window)
         .map_err(|e| Error(format!("{}: {e}", done.name())))?;
     Ok(Prediction {
         delay: timing.delay,
@@ -417,6 +434,7 @@ pub(crate) fn disable_point(
         held: held_levels(cell, vdd, &arc.output, vdd / 2.0, to),
         halt: to,
         step: DISABLE_STEP,
+        stored: None,
     };
     Ok((point, window))
 }
@@ -501,6 +519,7 @@ pub(crate) fn capacitance_point(
         held: Vec::new(),
         halt: end,
         step: CAPACITANCE_STEP,
+        stored: None,
     };
     let windows = ChargeWindows {
         rise: (rise.start() - LEAD / 2.0, fall.start() - LEAD / 2.0),
@@ -577,6 +596,7 @@ pub(crate) fn off_capacitance_point(
         held,
         halt: end,
         step: CAPACITANCE_STEP,
+        stored: None,
     };
     let windows = ChargeWindows {
         rise: (rise_start - LEAD / 2.0, fall_start - LEAD / 2.0),
@@ -632,6 +652,7 @@ pub(crate) fn passive_point(
         held: Vec::new(),
         halt: end,
         step: PASSIVE_STEP,
+        stored: None,
     };
     Ok((point, windows))
 }
@@ -721,6 +742,7 @@ pub(crate) fn constraint_point(
         held: Vec::new(),
         halt: evaluate,
         step: CONSTRAINT_STEP,
+        stored: None,
     };
     Ok((point, evaluate))
 }
@@ -868,5 +890,61 @@ mod tests {
         let text = " time v(a) v(wl)\n 0 0 0\n 4e-9 1.2 1.2\n";
         let short = Trace::parse(text, &["v(a)".into(), "v(wl)".into()], "test").unwrap();
         assert!(others_settled(&short, &cell, 0, 1.2, &window(true, true)).is_err());
+    }
+
+    // WE to Z rising: D=1 WE=0 RE=1 IQ=0, a closed latch
+    fn closed() -> State {
+        State {
+            inputs: vec![true, false, true],
+            stored: Some(false),
+        }
+    }
+
+    #[test]
+    fn a_delay_point_is_one_edge_from_the_side_state() {
+        let cell = crate::cell::tests_support::latch();
+        let we_to_z = 1;
+        assert_eq!(cell.arcs[we_to_z].related, "WE");
+        let segment = Segment {
+            before: closed(),
+            high: true,
+        };
+        let (point, window) = delay_point(&cell, we_to_z, &segment, 18.6e-12, 1e-15, None).unwrap();
+        assert_eq!(point.stored, Some(false));
+        let edges: Vec<usize> = point.inputs.iter().map(|w| w.edges.len()).collect();
+        assert_eq!(edges, vec![0, 1, 0], "WE alone moves");
+        let initial: Vec<bool> = point.inputs.iter().map(|w| w.initial).collect();
+        assert_eq!(initial, closed().inputs);
+        assert_eq!(window.after.stored, Some(true));
+        assert!(point.inputs[1].edges[0].start() - LEAD < 1e-15);
+    }
+
+    fn stored_trace(at_start: f64, before_edge: f64) -> Trace {
+        let text = format!(" time v(xdut.q)\n 0 {at_start}\n 1e-10 {before_edge}\n 1e-9 1.2\n");
+        Trace::parse(&text, &["v(xdut.q)".into()], "test").unwrap()
+    }
+
+    #[test]
+    fn the_stored_level_must_hold_until_the_edge() {
+        let cell = crate::cell::tests_support::latch();
+        let window = Window {
+            before: closed(),
+            after: closed(),
+            high: true,
+            input_rises: true,
+            from: 1e-10,
+            to: 1e-9,
+        };
+        held_from_the_start(&stored_trace(0.0, 0.119), &cell, 1.2, &window).unwrap();
+        for (start, edge) in [(1.2, 0.0), (0.0, 0.121), (0.121, 0.0)] {
+            let error =
+                held_from_the_start(&stored_trace(start, edge), &cell, 1.2, &window).unwrap_err();
+            assert!(error.0.contains("stored node q"), "{error}");
+        }
+        let text = " time v(z)\n 0 0\n 1e-9 1.2\n";
+        let without = Trace::parse(text, &["v(z)".into()], "test").unwrap();
+        assert!(held_from_the_start(&without, &cell, 1.2, &window).is_err());
+        // a cell without a latch has nothing to hold
+        held_from_the_start(&without, &driver(), 1.2, &self::window(true, true)).unwrap();
     }
 }

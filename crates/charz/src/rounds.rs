@@ -50,11 +50,12 @@ impl Executor<'_> {
         let workers = self.request.workers.max(1);
 
         // GROUPS
-        let mut groups: BTreeMap<(usize, u8), Vec<usize>> = BTreeMap::new();
+        // A deck steers a closed latch to one stored level, so its points share it.
+        let mut groups: BTreeMap<(usize, u8, Option<bool>), Vec<usize>> = BTreeMap::new();
         for (index, task) in tasks.iter().enumerate() {
             let key = match task {
-                Task::Transient { corner, point } => (*corner, point.bench as u8),
-                Task::Op { corner } => (*corner, 2),
+                Task::Transient { corner, point } => (*corner, point.bench as u8, point.stored),
+                Task::Op { corner } => (*corner, 2, None),
             };
             groups.entry(key).or_default().push(index);
         }
@@ -71,7 +72,7 @@ impl Executor<'_> {
 
         let mut jobs: Vec<Job> = Vec::new();
         let mut members: Vec<Vec<usize>> = Vec::new();
-        for ((corner, kind), indices) in &groups {
+        for ((corner, kind, stored), indices) in &groups {
             let share: f64 = indices.iter().map(|i| cost(*i)).sum();
             let decks =
                 ((share / total * target_decks as f64).round() as usize).clamp(1, indices.len());
@@ -90,11 +91,16 @@ impl Executor<'_> {
                 bin.sort();
                 let corner_name = &self.request.corners[*corner].name;
                 let kind_name = ["drive", "held", "op"][*kind as usize];
+                let level = match stored {
+                    Some(true) => "_q1",
+                    Some(false) => "_q0",
+                    None => "",
+                };
                 let folder = self
                     .request
                     .folder
                     .join(corner_name)
-                    .join(format!("round{round:02}_{kind_name}_{number:02}"));
+                    .join(format!("round{round:02}_{kind_name}{level}_{number:02}"));
                 let setup = self.setup(*corner);
                 let (deck, outputs) = if *kind == 2 {
                     let states = self.request.cell.states()?;

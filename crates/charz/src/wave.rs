@@ -154,22 +154,25 @@ impl<'a> Stimulus<'a> {
         } else {
             first.clone()
         };
-        if !cell.valid(&initial)? {
+        Stimulus::settled(cell, &initial)
+    }
+
+    /// A run that starts in `state` itself, so that the transient's operating point is
+    /// the state settled. A closed latch needs its stored level steered by the deck
+    /// (`Point::stored`).
+    pub fn settled(cell: &'a Cell, state: &State) -> Result<Stimulus<'a>, Error> {
+        if !cell.valid(state)? {
             return fail(format!(
                 "{}: {} is not a valid state",
                 cell.name,
-                cell.describe(&initial)
+                cell.describe(state)
             ));
         }
         Ok(Stimulus {
             cell,
-            inputs: initial
-                .inputs
-                .iter()
-                .map(|level| Wave::new(*level))
-                .collect(),
-            state: initial.clone(),
-            initial,
+            inputs: state.inputs.iter().map(|level| Wave::new(*level)).collect(),
+            state: state.clone(),
+            initial: state.clone(),
             now: 0.0,
             presets: BTreeMap::new(),
         })

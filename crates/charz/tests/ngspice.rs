@@ -101,7 +101,7 @@ fn time_step_holds_the_a_to_wl_arc_within_1_ps_of_a_1_ps_reference() {
 // by 0.04 ps on the output slew at the slowest slew index and stays in as a listed miss
 // (signoff/pending, make listed-misses).
 #[test]
-#[ignore = "listed miss: 1.04 ps from the 1 ps reference at 2.5074 ns and 64.8 fF"]
+#[ignore = "listed miss: 1.23 ps from the 1 ps reference at 2.5074 ns and 64.8 fF"]
 fn time_step_holds_the_d2_to_y_arc_within_1_ps_of_a_1_ps_reference() {
     time_step_holds_within_1_ps("ix_rdmux4_x1", 2);
 }

@@ -984,53 +984,60 @@ fn leakage_of_one_state_by_a_settled_transient() {
 // ENERGY AND DELAY OF D TO Z
 
 const LOAD: f64 = 1e-15; // the first load index
-const D_RISE: f64 = 0.5e-9; // 50% points
-const D_FALL: f64 = 3.0e-9;
-const WINDOW: f64 = 2.5e-9; // from 0.1 ns before each edge
+const D_RISE: f64 = 0.5e-9; // 50% point of the measured edge
+const WINDOW: f64 = 2.5e-9; // from 0.1 ns before the edge
 const ENERGY_STEP: f64 = 1e-12;
 
-/// D rises and falls with WE and RE high, Z on the first load index. The supply's
-/// leakage in both states comes from operating points of the same deck.
+/// PWL points of an input that starts at the other level and crosses 50% at `at`.
+fn edge_pwl(vdd: f64, rises: bool, at: f64, ramp: f64) -> String {
+    let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+    format!(
+        "0 {from} {:.6e} {from} {:.6e} {to}",
+        at - ramp / 2.0,
+        at + ramp / 2.0
+    )
+}
+
+/// Control lines of one run that moves `source` once at D_RISE from the operating point
+/// of its other level, so that every node has settled before the edge. The supply's
+/// charge over the window is measured as `energy`, and `measures` follow.
+fn edge_run(source: &str, vdd: f64, rises: bool, ramp: f64, measures: &str) -> String {
+    let end = D_RISE - 0.1e-9 + WINDOW;
+    format!(
+        "alter @{source}[pwl] = [ {} ]\nstop when time > {end:.6e}\ntran {ENERGY_STEP:e} {:.6e} 0 {ENERGY_STEP:e}\nmeas tran energy integ i(vvdd) from={:.6e} to={end:.6e}\n{measures}",
+        edge_pwl(vdd, rises, D_RISE, ramp),
+        end + 0.1e-9,
+        D_RISE - 0.1e-9
+    )
+}
+
+/// D rises in one run and falls in another with WE and RE high, Z on the first load
+/// index. The supply's leakage in both states comes from operating points of the same
+/// deck.
 fn energy_deck(kit: &Path, corner: &Corner, netlist: &Path) -> String {
     let vdd = corner.vdd;
     let half = vdd / 2.0;
-    let edges = format!(
-        "0 0 {:.6e} 0 {:.6e} {vdd} {:.6e} {vdd} {:.6e} 0",
-        D_RISE - RAMP / 2.0,
-        D_RISE + RAMP / 2.0,
-        D_FALL - RAMP / 2.0,
-        D_FALL + RAMP / 2.0
-    );
+    let end = D_RISE - 0.1e-9 + WINDOW;
     let mut text = deck_head(kit, corner, netlist, "energy of D to Z");
     writeln!(
         text,
-        "vwe we 0 {vdd}\nvre re 0 {vdd}\nvd d 0 pwl({edges})\ncz z 0 {LOAD:e}\n.option method=gear"
-    )
-    .unwrap();
-    let end = D_FALL - 0.1e-9 + WINDOW;
-    writeln!(
-        text,
-        ".control\nalter @vd[pwl] = [ 0 0 1 0 ]\nop\nlet low = i(vvdd)\necho \"IXSO leak 0 $&low\"\ndestroy all\nalter @vd[pwl] = [ 0 {vdd} 1 {vdd} ]\nop\nlet high = i(vvdd)\necho \"IXSO leak 1 $&high\"\ndestroy all\nalter @vd[pwl] = [ {edges} ]"
+        "vwe we 0 {vdd}\nvre re 0 {vdd}\nvd d 0 pwl(0 0 1 0)\ncz z 0 {LOAD:e}\n.option method=gear"
     )
     .unwrap();
     writeln!(
         text,
-        "stop when time > {end:.6e}\ntran {ENERGY_STEP:e} {:.6e} 0 {ENERGY_STEP:e}",
-        end + 0.1e-9
+        ".control\nalter @vd[pwl] = [ 0 0 1 0 ]\nop\nlet low = i(vvdd)\necho \"IXSO leak 0 $&low\"\ndestroy all\nalter @vd[pwl] = [ 0 {vdd} 1 {vdd} ]\nop\nlet high = i(vvdd)\necho \"IXSO leak 1 $&high\"\ndestroy all"
     )
     .unwrap();
+    for (rises, edge) in [(true, "rise"), (false, "fall")] {
+        let measures = format!(
+            "meas tran delay trig v(d) val={half} {edge}=1 targ v(z) val={half} {edge}=1\nmeas tran level find v(z) at={end:.6e}\nset s_{edge} = \"$&energy\"\nset s_{edge}_delay = \"$&delay\"\nset s_{edge}_level = \"$&level\"\ndestroy all"
+        );
+        writeln!(text, "{}", edge_run("vd", vdd, rises, RAMP, &measures)).unwrap();
+    }
     writeln!(
         text,
-        "meas tran rise integ i(vvdd) from={:.6e} to={:.6e}\nmeas tran fall integ i(vvdd) from={:.6e} to={end:.6e}",
-        D_RISE - 0.1e-9,
-        D_FALL - 0.1e-9,
-        D_FALL - 0.1e-9
-    )
-    .unwrap();
-    writeln!(
-        text,
-        "meas tran up trig v(d) val={half} rise=1 targ v(z) val={half} rise=1\nmeas tran down trig v(d) val={half} fall=1 targ v(z) val={half} fall=1\nmeas tran zhigh find v(z) at={:.6e}\nmeas tran zlow find v(z) at={end:.6e}\necho \"IXSO edges $&rise $&fall $&up $&down $&zhigh $&zlow\"\nquit\n.endc\n.end",
-        D_FALL - 0.1e-9
+        "echo \"IXSO edges $s_rise $s_fall $s_rise_delay $s_fall_delay $s_rise_level $s_fall_level\"\nquit\n.endc\n.end"
     )
     .unwrap();
     text
@@ -1533,8 +1540,6 @@ fn three_state_disable_of_z_by_a_second_method() {
 
 const DRIVER: &str = "ix_wldrv_x4";
 const DRIVER_PORTS: [&str; 6] = ["A", "EN", "WL", "WL_N", "VDD", "VSS"];
-const A_RISE: f64 = 0.5e-9; // 50% points
-const A_FALL: f64 = 3.0e-9;
 const STATES: [(bool, bool); 4] = [(false, false), (false, true), (true, false), (true, true)];
 
 // A table point away from the grid's edges, where the hand check of the delays is made
@@ -1542,8 +1547,9 @@ const MIDDLE: (usize, usize) = (2, 3);
 const MIDDLE_SLEW: f64 = 0.174e-9;
 const MIDDLE_LOAD: f64 = 0.0648e-12;
 
-/// A rises and falls with EN high, WL and WL_N on their own loads. Operating points of
-/// all four input states come first, for the function and the supply's leakage.
+/// A rises in one run and falls in another with EN high, WL and WL_N on their own loads.
+/// Operating points of all four input states come first, for the function and the
+/// supply's leakage.
 fn driver_deck(
     kit: &Path,
     corner: &Corner,
@@ -1554,13 +1560,6 @@ fn driver_deck(
     let vdd = corner.vdd;
     let half = vdd / 2.0;
     let ramp = slew / 0.6;
-    let edges = format!(
-        "0 0 {:.6e} 0 {:.6e} {vdd} {:.6e} {vdd} {:.6e} 0",
-        A_RISE - ramp / 2.0,
-        A_RISE + ramp / 2.0,
-        A_FALL - ramp / 2.0,
-        A_FALL + ramp / 2.0
-    );
     let mut text = deck_head_of(
         kit,
         corner,
@@ -1571,7 +1570,7 @@ fn driver_deck(
     );
     writeln!(
         text,
-        "va a 0 pwl({edges})\nven en 0 pwl(0 {vdd} 1 {vdd})\ncwl wl 0 {:e}\ncwln wl_n 0 {:e}\n.option method=gear\n.control",
+        "va a 0 pwl(0 0 1 0)\nven en 0 pwl(0 {vdd} 1 {vdd})\ncwl wl 0 {:e}\ncwln wl_n 0 {:e}\n.option method=gear\n.control",
         loads.0, loads.1
     )
     .unwrap();
@@ -1586,35 +1585,20 @@ fn driver_deck(
         )
         .unwrap();
     }
-    let end = A_FALL - 0.1e-9 + WINDOW;
-    writeln!(
-        text,
-        "alter @va[pwl] = [ {edges} ]\nalter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]\nstop when time > {end:.6e}\ntran {ENERGY_STEP:e} {:.6e} 0 {ENERGY_STEP:e}",
-        end + 0.1e-9
-    )
-    .unwrap();
-    let turn = A_FALL - 0.1e-9;
-    writeln!(
-        text,
-        "meas tran rise integ i(vvdd) from={:.6e} to={turn:.6e}\nmeas tran fall integ i(vvdd) from={turn:.6e} to={end:.6e}",
-        A_RISE - 0.1e-9
-    )
-    .unwrap();
-    for (name, input, output, output_edge) in [
-        ("wl_up", "rise", "wl", "rise"),
-        ("wl_down", "fall", "wl", "fall"),
-        ("wln_down", "rise", "wl_n", "fall"),
-        ("wln_up", "fall", "wl_n", "rise"),
+    writeln!(text, "alter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]").unwrap();
+    let end = D_RISE - 0.1e-9 + WINDOW;
+    for (rises, edge, wl, wl_n) in [
+        (true, "rise", "rise", "fall"),
+        (false, "fall", "fall", "rise"),
     ] {
-        writeln!(
-            text,
-            "meas tran {name} trig v(a) val={half} {input}=1 targ v({output}) val={half} {output_edge}=1"
-        )
-        .unwrap();
+        let measures = format!(
+            "meas tran wl_delay trig v(a) val={half} {edge}=1 targ v(wl) val={half} {wl}=1\nmeas tran wln_delay trig v(a) val={half} {edge}=1 targ v(wl_n) val={half} {wl_n}=1\nmeas tran wl_level find v(wl) at={end:.6e}\nmeas tran wln_level find v(wl_n) at={end:.6e}\nset s_{edge} = \"$&energy\"\nset s_{edge}_wl = \"$&wl_delay\"\nset s_{edge}_wln = \"$&wln_delay\"\nset s_{edge}_wl_level = \"$&wl_level\"\nset s_{edge}_wln_level = \"$&wln_level\"\ndestroy all"
+        );
+        writeln!(text, "{}", edge_run("va", vdd, rises, ramp, &measures)).unwrap();
     }
     writeln!(
         text,
-        "meas tran wl_high find v(wl) at={turn:.6e}\nmeas tran wln_low find v(wl_n) at={turn:.6e}\nmeas tran wl_low find v(wl) at={end:.6e}\nmeas tran wln_high find v(wl_n) at={end:.6e}\necho \"IXSO edges $&rise $&fall $&wl_up $&wl_down $&wln_down $&wln_up $&wl_high $&wln_low $&wl_low $&wln_high\"\nquit\n.endc\n.end"
+        "echo \"IXSO edges $s_rise $s_fall $s_rise_wl $s_fall_wl $s_rise_wln $s_fall_wln $s_rise_wl_level $s_rise_wln_level $s_fall_wl_level $s_fall_wln_level\"\nquit\n.endc\n.end"
     )
     .unwrap();
     text
@@ -2072,20 +2056,13 @@ fn mux_side(side: usize) -> [bool; 3] {
     [side & 4 != 0, side & 2 != 0, side & 1 != 0]
 }
 
-/// `moving` (D0 or S0) rises at 0.5 ns and falls at 3.0 ns with the other pin of the pair
-/// high, S1 to S3 low and Y on the first load index, once for each level of D1 to D3.
-/// Each case starts with operating points at both levels of the moving pin, for the
-/// function and the supply's leakage.
+/// `moving` (D0 or S0) rises in one run and falls in another with the other pin of the
+/// pair high, S1 to S3 low and Y on the first load index, for each level of D1 to D3.
+/// Operating points at both levels of the moving pin come first, for the function and
+/// the supply's leakage.
 fn mux_deck(kit: &Path, corner: &Corner, netlist: &Path, moving: &str) -> String {
     let vdd = corner.vdd;
     let half = vdd / 2.0;
-    let edges = format!(
-        "0 0 {:.6e} 0 {:.6e} {vdd} {:.6e} {vdd} {:.6e} 0",
-        D_RISE - RAMP / 2.0,
-        D_RISE + RAMP / 2.0,
-        D_FALL - RAMP / 2.0,
-        D_FALL + RAMP / 2.0
-    );
     let held = if moving == "D0" { "S0" } else { "D0" };
     let mut text = deck_head_of(
         kit,
@@ -2102,7 +2079,7 @@ fn mux_deck(kit: &Path, corner: &Corner, netlist: &Path, moving: &str) -> String
     writeln!(text, "cy y 0 {LOAD:e}\n.option method=gear\n.control").unwrap();
     let source = format!("v{}", moving.to_ascii_lowercase());
     let level = |on: bool| if on { vdd } else { 0.0 };
-    let (turn, end) = (D_FALL - 0.1e-9, D_FALL - 0.1e-9 + WINDOW);
+    let end = D_RISE - 0.1e-9 + WINDOW;
     // A stop condition stays set and would be read during a later operating point, so
     // every operating point comes before the first transient.
     let side_levels = |side: usize| {
@@ -2127,24 +2104,18 @@ fn mux_deck(kit: &Path, corner: &Corner, netlist: &Path, moving: &str) -> String
             .unwrap();
         }
     }
+    let pin = moving.to_ascii_lowercase();
     for side in 0..MUX_SIDES {
         text.push_str(&side_levels(side));
+        for (rises, edge) in [(true, "rise"), (false, "fall")] {
+            let measures = format!(
+                "meas tran delay trig v({pin}) val={half} {edge}=1 targ v(y) val={half} {edge}=1\nmeas tran level find v(y) at={end:.6e}\nset s_{edge} = \"$&energy\"\nset s_{edge}_delay = \"$&delay\"\nset s_{edge}_level = \"$&level\"\ndestroy all"
+            );
+            writeln!(text, "{}", edge_run(&source, vdd, rises, RAMP, &measures)).unwrap();
+        }
         writeln!(
             text,
-            "alter @{source}[pwl] = [ {edges} ]\nstop when time > {end:.6e}\ntran {ENERGY_STEP:e} {:.6e} 0 {ENERGY_STEP:e}",
-            end + 0.1e-9
-        )
-        .unwrap();
-        writeln!(
-            text,
-            "meas tran rise integ i(vvdd) from={:.6e} to={turn:.6e}\nmeas tran fall integ i(vvdd) from={turn:.6e} to={end:.6e}",
-            D_RISE - 0.1e-9
-        )
-        .unwrap();
-        let pin = moving.to_ascii_lowercase();
-        writeln!(
-            text,
-            "meas tran up trig v({pin}) val={half} rise=1 targ v(y) val={half} rise=1\nmeas tran down trig v({pin}) val={half} fall=1 targ v(y) val={half} fall=1\nmeas tran yhigh find v(y) at={turn:.6e}\nmeas tran ylow find v(y) at={end:.6e}\necho \"IXSO edges {side} $&rise $&fall $&up $&down $&yhigh $&ylow\"\ndestroy all"
+            "echo \"IXSO edges {side} $s_rise $s_fall $s_rise_delay $s_fall_delay $s_rise_level $s_fall_level\""
         )
         .unwrap();
     }

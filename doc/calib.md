@@ -122,7 +122,7 @@ The worst point lies up to 0.66% off the line with h end copies and up to 2.84% 
 
 The FO4 point is run a second time at each corner with capacitors in place of every side load and load, each of calib's delay_cap_per_um_ff times the 1.86 um gate of sg13g2_inv_1 (2.23 fF at tt, 2.13 fF at ss). Its delays are read from the written waveform of the same run by linear interpolation, and they match ngspice's own measures to within 0.001 ps (the limit is 0.5 ps). The capacitor chain gives 54.27 ps (rise) and 54.72 ps (fall) at tt and 85.11 and 86.78 ps at ss. That is 8.7 to 9.7% below the chain with h end copies, 13.4 to 16.8% below it with one and 15.0 to 20.1% below it with none. The bench fails past 25% either way, which would catch a chain delay off by a factor of two. On capacitors there is no Miller charge from the loads, and the mean of the two FO4 edges is still 41% (tt) and 42% (ss) above calib's tau (4 + p).
 
-The sizer's prediction in Sizer delay against the characterised cell (section Delays) is tau (sum of g h + N p). With the stage efforts of its section Stage efforts and the tau and p of the chain with h end copies, this gives 161.8 ps at tt and 256.1 ps at ss for A and EN to WL, where calib's figures give 96.9 and 151.6 ps. The characterised delays are 146.9 to 166.9 ps and 235.8 to 270.9 ps. For the three-stage paths to WL_N it gives 248.2 and 392.8 ps against 193.9 to 237.3 ps and 307.8 to 383.2 ps, above every characterised row by 2.5 to 28%. These figures are arithmetic on the two tables, and no sizer was run with them. The input slope is the likeliest cause of the sizer's misses in that note, although the chain's figures alone overshoot the WL_N paths.
+The sizer's prediction in Sizer delay against the characterised cell (section Delays) is tau (sum of g h + N p). With the stage efforts of its section Stage efforts and the tau and p of the chain with h end copies, this gives 161.8 ps at tt and 256.1 ps at ss for A and EN to WL, where calib's figures give 96.9 and 151.6 ps. The characterised delays are 146.9 to 166.9 ps and 235.8 to 270.9 ps. For the three-stage paths to WL_N it gives 248.2 and 392.8 ps against 193.9 to 238.3 ps and 307.8 to 384.9 ps, above every characterised row by 2.1 to 28%. These figures are arithmetic on the two tables, and no sizer was run with them. The input slope is the likeliest cause of the sizer's misses in that note, although the chain's figures alone overshoot the WL_N paths.
 
 Calib is not changed yet, so the sizer and `ixbank sizer-vs-extracted` still read the figures of the Results section.
 

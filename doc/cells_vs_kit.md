@@ -22,15 +22,15 @@ Every figure is read at an input slew of 18.6 ps (the first slew index) and a lo
 |---|---|---|---|---|---|
 | area | um² | 32.66 | 48.99 | 32.66 | 48.99 |
 | D to Z, Z rise | ps | 171.1 | 268.3 | 270.8 | 426.2 |
-| D to Z, Z fall | ps | 141.5 | 236.9 | 228.3 | 377.9 |
-| WE (GATE) rise to Z, Z rise | ps | 193.2 | 252.5 | 304.6 | 402.0 |
-| WE (GATE) rise to Z, Z fall | ps | 151.9 | 257.6 | 244.1 | 412.8 |
+| D to Z, Z fall | ps | 142.6 | 240.1 | 230.0 | 383.2 |
+| WE (GATE) rise to Z, Z rise | ps | 193.2 | 247.9 | 304.6 | 394.9 |
+| WE (GATE) rise to Z, Z fall | ps | 153.0 | 255.6 | 245.8 | 409.5 |
 | RE rise (TE_B fall) to Z enable, Z rise | ps | 104.5 | 53.9 | 162.7 | 81.1 |
-| RE rise (TE_B fall) to Z enable, Z fall | ps | 64.0 | 68.9 | 102.6 | 107.2 |
+| RE rise (TE_B fall) to Z enable, Z fall | ps | 64.8 | 69.1 | 103.8 | 111.6 |
 | RE fall (TE_B rise) to Z disable, Z from low | ps | 5.5 | 40.8 | 11.6 | 61.7 |
 | RE fall (TE_B rise) to Z disable, Z from high | ps | 31.4 | 22.2 | 45.2 | 33.4 |
-| Z rise slew, D to Z | ps | 121.3 | 55.2 | 188.2 | 85.9 |
-| Z fall slew, D to Z | ps | 81.0 | 40.9 | 133.8 | 66.5 |
+| Z rise slew, D to Z | ps | 121.2 | 55.3 | 188.2 | 85.9 |
+| Z fall slew, D to Z | ps | 80.9 | 40.9 | 133.6 | 66.5 |
 | setup of D rising, to WE (GATE) falling | ps | 18.6 | 91.3 | 27.3 | 144.7 |
 | setup of D falling, to WE (GATE) falling | ps | 34.2 | 29.8 | 48.4 | 49.7 |
 | hold of D rising, to WE (GATE) falling | ps | -17.6 | -90.3 | -26.3 | -143.7 |
@@ -39,12 +39,12 @@ Every figure is read at an input slew of 18.6 ps (the first slew index) and a lo
 | capacitance of WE (GATE) | fF | 5.16 | 3.03 | 4.97 | 2.92 |
 | capacitance of RE (TE_B) | fF | 4.29 | 5.36 | 4.25 | 5.15 |
 | capacitance of Z, driver off | fF | 1.55 | 5.56 | 1.64 | 5.60 |
-| energy, D to Z, Z rise | fJ | 3.42 | 27.86 | 2.71 | 22.36 |
-| energy, D to Z, Z fall | fJ | 12.64 | 32.18 | 10.33 | 25.79 |
-| energy, WE (GATE) rise to Z, Z rise | fJ | 2.53 | 32.98 | 2.18 | 26.60 |
-| energy, WE (GATE) rise to Z, Z fall | fJ | 11.03 | 34.13 | 9.14 | 27.56 |
-| energy, RE rise (TE_B fall) to Z enable, Z rise | fJ | 2.42 | 15.47 | 2.10 | 12.18 |
-| energy, RE rise (TE_B fall) to Z enable, Z fall | fJ | 1.02 | 14.85 | 1.05 | 11.71 |
+| energy, D to Z, Z rise | fJ | 3.42 | 27.85 | 2.70 | 22.36 |
+| energy, D to Z, Z fall | fJ | 12.65 | 32.54 | 10.33 | 26.09 |
+| energy, WE (GATE) rise to Z, Z rise | fJ | 2.53 | 32.76 | 2.18 | 26.42 |
+| energy, WE (GATE) rise to Z, Z fall | fJ | 11.09 | 33.86 | 9.19 | 27.33 |
+| energy, RE rise (TE_B fall) to Z enable, Z rise | fJ | 2.42 | 15.46 | 2.10 | 12.17 |
+| energy, RE rise (TE_B fall) to Z enable, Z fall | fJ | 1.20 | 15.14 | 1.20 | 12.33 |
 | energy, D with WE (GATE) low, rise | fJ | -1.63 | 2.33 | -1.37 | 1.97 |
 | energy, D with WE (GATE) low, fall | fJ | 1.63 | 4.95 | 1.37 | 3.99 |
 | energy, WE (GATE) with D at the stored level, rise | fJ | -1.38 | 7.73 | -0.92 | 6.33 |
@@ -53,7 +53,7 @@ Every figure is read at an input slew of 18.6 ps (the first slew index) and a lo
 
 ### Reading
 
-At 10 fF the ix cell is faster on every data path. D to Z is 97 ps (36%) faster rising and 95 ps (40%) faster falling at tt, and 155 and 150 ps faster at ss. WE to Z is 59 ps (23%) faster with Z rising and 106 ps (41%) faster with Z falling at tt. The rising D needs 18.6 ps of setup against 91.3 ps for the kit latch at tt. The falling D needs 4.4 ps more than the kit latch at tt (34.2 against 29.8 ps) and 1.3 ps less at ss. The cell takes 33% less area and leaks about half as much at both corners.
+At 10 fF the ix cell is faster on every data path. D to Z is 97 ps (36%) faster rising and 98 ps (41%) faster falling at tt, and 155 and 153 ps faster at ss. WE to Z is 55 ps (22%) faster with Z rising and 103 ps (40%) faster with Z falling at tt. The rising D needs 18.6 ps of setup against 91.3 ps for the kit latch at tt. The falling D needs 4.4 ps more than the kit latch at tt (34.2 against 29.8 ps) and 1.3 ps less at ss. The cell takes 33% less area and leaks about half as much at both corners.
 
 The ix cell loses where Z is driven. Its read stacks are two series devices of one finger each (0.64 and 0.92 um), while each series device of sg13g2_ebufn_2's output has two fingers (0.74 and 1.12 um). Z's slew is 2.2 times the buffer's rising and 2.0 times falling, so the lead shrinks with load. With `--load 0.0234` (23.4 fF) the ix cell is still 44 ps faster on the rising D to Z path at tt, and with `--load 0.039` (39 fF) the pair is 19 ps faster on that edge (28 ps at ss). The rising RE enable is about twice as slow as the buffer's (104.5 against 53.9 ps at tt), and disabling a high Z takes 9 ps longer.
 
@@ -82,17 +82,17 @@ Every figure is read at an input slew of 18.6 ps (the first slew index) and 54.3
 | EN to WL, WL rise | ps | 144.5 | 168.5 | 229.3 | 268.7 |
 | A to WL, WL fall | ps | 129.4 | 133.8 | 200.4 | 206.9 |
 | EN to WL, WL fall | ps | 126.3 | 130.6 | 195.8 | 202.1 |
-| A to WL_N, WL_N rise | ps | 177.7 | 207.2 | 274.5 | 320.7 |
+| A to WL_N, WL_N rise | ps | 177.7 | 207.2 | 274.5 | 320.8 |
 | EN to WL_N, WL_N rise | ps | 174.6 | 203.9 | 269.9 | 315.8 |
-| A to WL_N, WL_N fall | ps | 222.2 | 222.5 | 353.4 | 356.2 |
+| A to WL_N, WL_N fall | ps | 223.1 | 223.5 | 354.7 | 357.5 |
 | EN to WL_N, WL_N fall | ps | 220.1 | 220.2 | 350.5 | 352.8 |
 | slower of A and EN to WL, WL rise | ps | 147.4 (A) | 171.7 (A) | 233.4 (A) | 273.3 (A) |
 | slower of A and EN to WL, WL fall | ps | 129.4 (A) | 133.8 (A) | 200.4 (A) | 206.9 (A) |
-| slower of A and EN to WL_N, WL_N rise | ps | 177.7 (A) | 207.2 (A) | 274.5 (A) | 320.7 (A) |
-| slower of A and EN to WL_N, WL_N fall | ps | 222.2 (A) | 222.5 (A) | 353.4 (A) | 356.2 (A) |
-| energy, A rise with EN high | fJ | 30.71 | 33.56 | 24.46 | 26.69 |
+| slower of A and EN to WL_N, WL_N rise | ps | 177.7 (A) | 207.2 (A) | 274.5 (A) | 320.8 (A) |
+| slower of A and EN to WL_N, WL_N fall | ps | 223.1 (A) | 223.5 (A) | 354.7 (A) | 357.5 (A) |
+| energy, A rise with EN high | fJ | 30.71 | 33.54 | 24.46 | 26.67 |
 | energy, A fall with EN high | fJ | 37.71 | 39.29 | 29.97 | 31.16 |
-| energy, EN rise with A high | fJ | 30.65 | 33.51 | 24.43 | 26.66 |
+| energy, EN rise with A high | fJ | 30.64 | 33.49 | 24.42 | 26.65 |
 | energy, EN fall with A high | fJ | 36.79 | 38.42 | 29.25 | 30.48 |
 | leakage, mean of states | pW | 624 | 632 | 3334 | 3306 |
 
@@ -122,8 +122,8 @@ benches/cells_vs_kit/transient.py checks figures of kit_wldrv_x4 against ngspice
 | A to WL, WL rise | ps | 171.69 | 172.05 | 0.998 |
 | A to WL, WL fall | ps | 133.82 | 134.14 | 0.998 |
 | A to WL_N, WL_N rise | ps | 207.18 | 207.19 | 1.000 |
-| A to WL_N, WL_N fall | ps | 222.55 | 223.47 | 0.996 |
-| energy, A rise with EN high | fJ | 33.56 | 33.65 | 0.997 |
+| A to WL_N, WL_N fall | ps | 223.45 | 223.47 | 1.000 |
+| energy, A rise with EN high | fJ | 33.54 | 33.65 | 0.997 |
 | energy, A fall with EN high | fJ | 39.29 | 39.36 | 0.998 |
 | leakage, mean of states | pW | 632.15 | 632.15 | 1.000 |
 
@@ -135,7 +135,7 @@ Both cells pass one of four data inputs to their output, but they are selected d
 
 The circuits differ as well. In ix_rdmux4_x1 each data input meets its select in an AOI22 stack, with the select next to the AOI22 output, and a NAND2 of two fingers joins the two AOI22 outputs. In build/extracted/sg13g2_mux4_1.spice the kit cell makes the complements of S0 and S1 with inverters of its own. Two pairs of clocked inverters, enabled by S0 and its complement, drive two inner nodes, a pair of transmission gates on S1 passes one of them, and an inverter (0.74 and 1.12 um) drives X. Each kit select therefore drives an inverter and several transmission or clocked gates.
 
-charz characterises sg13g2_mux4_1 from crates/charz/cells/sg13g2_mux4_1.toml. An edge of a kit select moves X either way, depending on the data pair it chooses between. Each select arc is therefore split by that pair into four arcs with a `when` condition, as the kit's own Liberty splits them (for S0: !A0&A1&!S1, A0&!A1&!S1, !A2&A3&S1 and A2&!A3&S1). With a description without conditions, `ixbank charz sg13g2_mux4_1 --jobs 2` stopped at a heavy load. The two side states of a swept point then differ in the selected data, and setting up the second one moves X twice, so at 108 fF X was still at 0.72 V when the measured S1 edge came 0.45 ns after the last setting edge.
+charz characterises sg13g2_mux4_1 from crates/charz/cells/sg13g2_mux4_1.toml. An edge of a kit select moves X either way, depending on the data pair it chooses between. Each select arc is therefore split by that pair into four arcs with a `when` condition, as the kit's own Liberty splits them (for S0: !A0&A1&!S1, A0&!A1&!S1, !A2&A3&S1 and A2&!A3&S1). A description with one arc per select and no conditions also characterises (a probe run of `ixbank charz sg13g2_mux4_1 --jobs 4` on such a copy finished in 136.9 s), but it gives each select a single table, that of its slowest pair.
 
 Every figure is read at an input slew of 18.6 ps (the first slew index) and 4.9 fF on the output, the target load in specs/ix_rdmux4_x1.toml. No load index lies at 4.9 fF, so the figures are interpolated linearly between the 1 fF and 23.4 fF indices.
 
@@ -147,43 +147,40 @@ Every figure is read at an input slew of 18.6 ps (the first slew index) and 4.9 
 | figure | unit | ix_rdmux4_x1 tt | sg13g2_mux4_1 tt | ix_rdmux4_x1 ss | sg13g2_mux4_1 ss |
 |---|---|---|---|---|---|
 | area | um² | 36.29 | 38.10 | 36.29 | 38.10 |
-| slowest data input to Y (X), output rise | ps | 109.8 (D2) | 158.6 (A2) | 173.5 (D2) | 262.0 (A2) |
-| slowest data input to Y (X), output fall | ps | 115.1 (D2) | 192.8 (A3) | 179.9 (D2) | 308.9 (A3) |
-| slowest select to Y (X), output rise | ps | 106.0 (S2) | 198.0 (S0) | 167.9 (S2) | 323.4 (S0) |
-| slowest select to Y (X), output fall | ps | 107.9 (S2) | 221.1 (S0) | 169.1 (S2) | 356.0 (S0) |
-| greatest energy, data input edge, output rise | fJ | 7.11 (D2) | 11.14 (A0) | 5.99 (D2) | 9.17 (A0) |
-| greatest energy, data input edge, output fall | fJ | 18.78 (D2) | 19.59 (A3) | 14.78 (D2) | 15.66 (A3) |
-| greatest energy, select edge, output rise | fJ | 7.07 (S2) | 19.63 (S0) | 5.97 (S2) | 16.21 (S0) |
-| greatest energy, select edge, output fall | fJ | 17.55 (S2) | 28.53 (S0) | 13.84 (S2) | 23.12 (S0) |
+| slowest data input to Y (X), output rise | ps | 109.8 (D2) | 158.6 (A2) | 173.6 (D2) | 262.1 (A2) |
+| slowest data input to Y (X), output fall | ps | 120.6 (D2) | 193.8 (A3) | 188.2 (D2) | 310.6 (A3) |
+| slowest select to Y (X), output rise | ps | 106.0 (S2) | 198.0 (S0) | 168.0 (S2) | 323.4 (S0) |
+| slowest select to Y (X), output fall | ps | 113.4 (S2) | 223.3 (S0) | 177.3 (S2) | 359.7 (S0) |
+| greatest energy, data input edge, output rise | fJ | 7.10 (D2) | 11.14 (A0) | 5.99 (D2) | 9.17 (A0) |
+| greatest energy, data input edge, output fall | fJ | 19.66 (D2) | 19.75 (A3) | 15.44 (D2) | 15.80 (A3) |
+| greatest energy, select edge, output rise | fJ | 7.06 (S2) | 19.63 (S0) | 5.97 (S2) | 16.21 (S0) |
+| greatest energy, select edge, output fall | fJ | 18.44 (S2) | 28.77 (S0) | 14.50 (S2) | 23.36 (S0) |
 | greatest capacitance of a data input | fF | 3.51 (D3) | 3.01 (A3) | 3.38 (D3) | 2.90 (A3) |
 | greatest capacitance of a select | fF | 3.46 (S1) | 8.95 (S0) | 3.33 (S1) | 8.64 (S0) |
 | leakage, mean of states | pW | 426 | 416 | 1577 | 2323 |
 
-The table was printed by `make KIT_JOBS=4 cells-vs-kit` on the working tree of commit c766b04 with ix_rdmux4_x1, its characterisation and the charz option rshunt=1e15 (crates/charz/src/deck.rs), none of them committed yet. The option was added because charz stopped on ix_rdmux4_x1 in its first round at an ngspice warning ("singular matrix: check node xdut.x0") in an operating point, where the node between two off devices of an AOI22 stack floats. At tt it moved no figure of ix_lat_x1's or ix_wldrv_x4's Liberty by more than 0.14%, and no delay by more than 0.05 ps. The characterisation of sg13g2_mux4_1 at both corners took 213.5 s on 4 workers (2072 transients, 384 of them for pin capacitance), and 316.8 s on 2 workers in an earlier run that stopped at the missing Liberty of ix_rdmux4_x1.
-
 ## Run
 
-Both tables were printed by `make cells-vs-kit` on the working tree of commit 8826a95. That tree held, not yet committed, ix_wldrv_x4 and its characterisation, and a charz change that takes the charge of every rising output's load out of an arc's energy, not only the arc's own output (crates/charz/src/points.rs). The ix_lat_x1 table is the same as before to the last digit. table.py (options `--slew`, `--load` and `--word-load`, in ns and pF) reads lib/ixbank_tt_1p20V_25C.lib and lib/ixbank_ss_1p08V_125C.lib, written by `ixbank charz ix_lat_x1` and `ixbank charz ix_wldrv_x4`, and build/charz/kit/lib/sg13g2_charz_tt_1p20V_25C.lib and sg13g2_charz_ss_1p08V_125C.lib. The target runs:
+All three tables, and the table of the second simulation, were printed by one run of `make KIT_JOBS=4 cells-vs-kit` pinned to four cores (`taskset -c 0-3`), on the working tree of commit 722df96 with the characterisation change that follows it (each measured delay edge in a run of its own, from the operating point of its side state) and lib/ regenerated by that change. table.py (options `--slew`, `--load` and `--word-load`, in ns and pF) reads lib/ixbank_tt_1p20V_25C.lib and lib/ixbank_ss_1p08V_125C.lib, and build/charz/kit/lib/sg13g2_charz_tt_1p20V_25C.lib and sg13g2_charz_ss_1p08V_125C.lib. The target runs:
 
 ```
-cargo build --release --locked
-signoff extract signoff/ixbank.toml ix_lat_x1 ix_wldrv_x4 sg13g2_dlhq_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_4
+signoff extract signoff/ixbank.toml ix_lat_x1 ix_wldrv_x4 ix_rdmux4_x1 sg13g2_dlhq_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_4 sg13g2_mux4_1
 python3 benches/cells_vs_kit/composite.py
-target/release/ixbank charz sg13g2_dlhq_1 --jobs 2 --to build/charz/kit
-target/release/ixbank charz sg13g2_ebufn_2 --jobs 2 --to build/charz/kit
-target/release/ixbank charz kit_wldrv_x4 --jobs 2 --to build/charz/kit
+target/release/ixbank charz sg13g2_dlhq_1 --jobs 4 --to build/charz/kit
+target/release/ixbank charz sg13g2_ebufn_2 --jobs 4 --to build/charz/kit
+target/release/ixbank charz kit_wldrv_x4 --jobs 4 --to build/charz/kit
+target/release/ixbank charz sg13g2_mux4_1 --jobs 4 --to build/charz/kit
 python3 benches/cells_vs_kit/table.py
 python3 benches/cells_vs_kit/transient.py
 ```
 
-The whole target took 175.8 s of wall time with two charz workers (`KIT_JOBS`, 2 by default) on a machine with 8 cores that other jobs shared. Wall times of the kit characterisations at both corners:
+The whole target took 238 s of wall time while other jobs shared the machine. Wall times of the kit characterisations at both corners:
 
-| cell | 2 workers, this run | 8 workers, earlier run | runs |
-|---|---|---|---|
-| sg13g2_dlhq_1 | 106.7 s | 67.4 s | 1461 transients, 843 bisection steps |
-| sg13g2_ebufn_2 | 18.5 s | 9.6 s | 278 transients |
-| kit_wldrv_x4 | 44.4 s | not run | 432 transients |
-
-The 8-worker times are those of the run behind the first version of the ix_lat_x1 table.
+| cell | 4 workers | runs |
+|---|---|---|
+| sg13g2_dlhq_1 | 50.0 s | 1673 transients, 843 bisection steps |
+| sg13g2_ebufn_2 | 7.5 s | 490 transients |
+| kit_wldrv_x4 | 22.5 s | 856 transients |
+| sg13g2_mux4_1 | 147.2 s | 3760 transients, 384 of them for pin capacitance |
 
 In benches/cells_vs_kit, `python3 -m unittest -q test_table test_composite test_transient` runs the tests of the Liberty reader, the interpolation at and just past the ends of an index, the pair's arithmetic, the choice of the slower input with either input slower, the joining of the three netlists and their areas, the transient's decks, parsing and tolerances, and the failures on a missing or garbled figure, cell, arc or file.

@@ -26,7 +26,7 @@ The sizer takes the path from a select (or data) input through its AOI22 and the
 | AOI22 | D0, S0, D1, S1 | y01 | 2.058 | 0.82 um, fixed (1 finger) | 1.24 um, fixed (1 finger) |
 | NAND2 | y01, y23 | Y | 2.058 | 1.021 um (2 stacks of 0.82 um) | 0.945 um (1 finger, 1.24 um) |
 
-The path effort is 4.236 and N-hat 0.91. The sizer predicts 9.803 tau_inv (55.3 ps at tt). charz gives 86.8 to 119.1 ps at tt for the same load (doc/sizer_vs_extracted.md, at the slew each arc gives itself), so the sizer is 36 to 54% fast. These rows are listed misses of R10, with the same likely cause as on ix_wldrv_x4 (calib's input slope).
+The path effort is 4.236 and N-hat 0.91. The sizer predicts 9.803 tau_inv (55.3 ps at tt). charz gives 86.8 to 124.7 ps at tt for the same load (doc/sizer_vs_extracted.md, at the slew each arc gives itself), so the sizer is 36 to 56% fast. These rows are listed misses of R10, with the same likely cause as on ix_wldrv_x4 (calib's input slope).
 
 The layout draws the NAND2 as two NMOS stacks and one PMOS finger per input, which the sizer gives for loads from 3.17 to 8.44 fF (`ixbank size` on the spec with only load_ff changed, in steps of 0.01 fF). Outside that range the layout refuses the netlist with a message naming the NAND2, and a test holds the cell to both ends.
 
@@ -66,8 +66,6 @@ The topology tests evaluate Y at switch level over all 80 legal input states, ch
 
 For one run the lower row's order in `AOI_GATES` was changed to S0 D0 D1 S1 and then changed back. `target/release/ixbank gds ix_rdmux4_x1` drew that cell, and `signoff run signoff/ixbank.toml --only drc,lvs` passed drc and failed lvs on the four NMOS devices of AOI22 y01. A layout test draws the same order through `ix_rdmux4_ordered` and holds it to the same shapes under other nets, with S0 and S1 read back next to VSS.
 
-The cell is not characterised yet, so it has no Liberty or Verilog view.
-
 ## Characterisation
 
-charz characterises the eight arcs Di and Si to Y at tt and ss on the extracted netlist, in the 80 legal states. `taskset -c 2,3 make bench-charz` took 340.4 s for this cell on 2 workers, 832 of its 2128 transients measuring pin capacitance. At 18.6 ps and 1 fF each Di is slower than its Si on the rising edge of Y (crates/charz/tests/worst_arc.rs reads the Liberty files), and the signoff row stack_rdmux4 holds the same order on the extracted netlist at tt and ss. At the slowest slew index S0 and S2 are slower than D0 and D2 at tt, a listed miss of R13. doc/cells_vs_kit.md puts the cell beside sg13g2_mux4_1.
+charz characterises the eight arcs Di and Si to Y at tt and ss on the extracted netlist, in the 80 legal states. `taskset -c 4,5 make bench-charz` took 267.6 s for this cell on 2 workers, 832 of its 3424 transients measuring pin capacitance. Each measured delay edge starts from the operating point of its side state, and the signoff row settled_rdmux4 holds the S2 and D2 to Y falling arcs within 5% or 2 ps of the cell started from that state (note charz figures against second simulations). At 18.6 ps and 1 fF each Di is slower than its Si on the rising edge of Y (crates/charz/tests/worst_arc.rs reads the Liberty files), and the signoff row stack_rdmux4 holds the same order on the extracted netlist at tt and ss. At the slowest slew index S0 and S2 are slower than D0 and D2 at tt, a listed miss of R13. doc/cells_vs_kit.md puts the cell beside sg13g2_mux4_1.

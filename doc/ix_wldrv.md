@@ -31,7 +31,7 @@ The cell is 9 sites wide, 4.32 by 7.56 um (32.66 um²), which is the area of the
 
 charz characterises the four combinational arcs (A and EN to WL and to WL_N) on the extracted netlist at tt and ss. Each output's arcs are measured with the other output on the first load index (1 fF). An edge that moves one output moves the other one as well, so the window of every point must also hold the settling of the other output, and charz stops when it does not. Each energy table holds the whole cell's energy for the edge, less leakage and less the C·V² of every load that the edge charges (the measured output's load, and 1 fF on the other output when it rises).
 
-`taskset -c 0,1 target/release/ixbank charz ix_wldrv_x4 --jobs 2` took 35.8 s of wall time for both corners (432 transients in 8 ngspice processes), within the share of 109 s per cell of the characterisation budget (DR7). The same cell took 39.6 s inside `taskset -c 0,1 make bench-charz`, whose line was "characterisation of ix_lat_x1 ix_wldrv_x4 at tt and ss: 167 s". A run while other jobs shared cores 0 and 1 took 101.8 s.
+`taskset -c 4,5 make bench-charz` took 40.5 s for this cell on 2 workers (856 transients in 10 ngspice processes), within the share of 109 s per cell of the characterisation budget (DR7). Each measured edge is a run of its own from the operating point of its side state.
 
 The figures of the tables were compared with second simulations in `cargo test --release -p charz --test second_opinion -- --nocapture --test-threads=1` (decks of their own, not charz's deck builder):
 
@@ -78,4 +78,4 @@ At the target load on both outputs, WL_N lags WL by the figures below, the lesse
 | tt | 62.08 ps | 36.88 ps |
 | ss | 99.36 ps | 56.91 ps |
 
-The array bit's setup and hold against WWL_N will be characterised with these figures. The difference of the Liberty tables at the same slew and load gives about 12 ps more at tt (74.5 and 48.2 ps), because of the WL_N arcs' light WL load.
+The array bit's setup and hold against WWL_N will be characterised with these figures. The difference of the Liberty tables at 96.6 ps and 54.3 fF gives 11 to 14 ps more at tt (75.7 and 48.3 ps), because of the WL_N arcs' light WL load.

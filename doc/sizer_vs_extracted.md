@@ -44,50 +44,50 @@ We use these definitions:
 | ix_wldrv_x4 | A to WL | ss | fall | 54.3 | 110.0 | 151.6 | 241.2 | -37.1 | yes |
 | ix_wldrv_x4 | EN to WL | tt | rise | 54.3 | 72.1 | 96.9 | 165.0 | -41.3 | yes |
 | ix_wldrv_x4 | EN to WL | tt | fall | 54.3 | 67.6 | 96.9 | 146.9 | -34.0 | yes |
-| ix_wldrv_x4 | EN to WL | ss | rise | 54.3 | 112.8 | 151.6 | 265.7 | -42.9 | yes |
+| ix_wldrv_x4 | EN to WL | ss | rise | 54.3 | 112.8 | 151.6 | 265.7 | -43.0 | yes |
 | ix_wldrv_x4 | EN to WL | ss | fall | 54.3 | 109.4 | 151.6 | 235.8 | -35.7 | yes |
 | ix_wldrv_x4 | A to WL_N | tt | rise | 54.3 | 64.5 | 148.0 | 197.3 | -25.0 | yes |
-| ix_wldrv_x4 | A to WL_N | tt | fall | 54.3 | 60.4 | 148.0 | 237.3 | -37.6 | yes |
+| ix_wldrv_x4 | A to WL_N | tt | fall | 54.3 | 60.4 | 148.0 | 238.3 | -37.9 | yes |
 | ix_wldrv_x4 | A to WL_N | ss | rise | 54.3 | 104.8 | 231.4 | 313.0 | -26.1 | yes |
-| ix_wldrv_x4 | A to WL_N | ss | fall | 54.3 | 93.8 | 231.4 | 383.2 | -39.6 | yes |
-| ix_wldrv_x4 | EN to WL_N | tt | rise | 54.3 | 64.5 | 148.0 | 193.9 | -23.7 | yes |
-| ix_wldrv_x4 | EN to WL_N | tt | fall | 54.3 | 60.3 | 148.0 | 236.2 | -37.3 | yes |
+| ix_wldrv_x4 | A to WL_N | ss | fall | 54.3 | 93.8 | 231.4 | 384.9 | -39.9 | yes |
+| ix_wldrv_x4 | EN to WL_N | tt | rise | 54.3 | 64.6 | 148.0 | 193.9 | -23.7 | yes |
+| ix_wldrv_x4 | EN to WL_N | tt | fall | 54.3 | 60.3 | 148.0 | 236.1 | -37.3 | yes |
 | ix_wldrv_x4 | EN to WL_N | ss | rise | 54.3 | 104.8 | 231.4 | 307.8 | -24.8 | yes |
 | ix_wldrv_x4 | EN to WL_N | ss | fall | 54.3 | 93.8 | 231.4 | 379.4 | -39.0 | yes |
-| ix_rdmux4_x1 | D0 to Y | tt | rise | 4.9 | 37.3 | 55.3 | 106.4 | -48.1 | yes |
-| ix_rdmux4_x1 | D0 to Y | tt | fall | 4.9 | 32.4 | 55.3 | 109.2 | -49.4 | yes |
-| ix_rdmux4_x1 | D0 to Y | ss | rise | 4.9 | 58.4 | 87.7 | 173.5 | -49.4 | yes |
-| ix_rdmux4_x1 | D0 to Y | ss | fall | 4.9 | 51.9 | 87.7 | 175.5 | -50.0 | yes |
-| ix_rdmux4_x1 | D1 to Y | tt | rise | 4.9 | 35.8 | 55.3 | 90.8 | -39.1 | yes |
+| ix_rdmux4_x1 | D0 to Y | tt | rise | 4.9 | 37.2 | 55.3 | 106.4 | -48.1 | yes |
+| ix_rdmux4_x1 | D0 to Y | tt | fall | 4.9 | 32.4 | 55.3 | 112.4 | -50.8 | yes |
+| ix_rdmux4_x1 | D0 to Y | ss | rise | 4.9 | 58.5 | 87.7 | 173.5 | -49.4 | yes |
+| ix_rdmux4_x1 | D0 to Y | ss | fall | 4.9 | 51.9 | 87.7 | 180.0 | -51.3 | yes |
+| ix_rdmux4_x1 | D1 to Y | tt | rise | 4.9 | 35.7 | 55.3 | 90.8 | -39.1 | yes |
 | ix_rdmux4_x1 | D1 to Y | tt | fall | 4.9 | 32.4 | 55.3 | 99.0 | -44.2 | yes |
-| ix_rdmux4_x1 | D1 to Y | ss | rise | 4.9 | 56.1 | 87.7 | 147.7 | -40.6 | yes |
-| ix_rdmux4_x1 | D1 to Y | ss | fall | 4.9 | 51.9 | 87.7 | 158.1 | -44.5 | yes |
+| ix_rdmux4_x1 | D1 to Y | ss | rise | 4.9 | 56.0 | 87.7 | 147.7 | -40.6 | yes |
+| ix_rdmux4_x1 | D1 to Y | ss | fall | 4.9 | 51.9 | 87.7 | 158.0 | -44.5 | yes |
 | ix_rdmux4_x1 | D2 to Y | tt | rise | 4.9 | 42.2 | 55.3 | 118.4 | -53.3 | yes |
-| ix_rdmux4_x1 | D2 to Y | tt | fall | 4.9 | 29.9 | 55.3 | 119.1 | -53.6 | yes |
+| ix_rdmux4_x1 | D2 to Y | tt | fall | 4.9 | 29.6 | 55.3 | 124.7 | -55.7 | yes |
 | ix_rdmux4_x1 | D2 to Y | ss | rise | 4.9 | 65.1 | 87.7 | 192.2 | -54.4 | yes |
-| ix_rdmux4_x1 | D2 to Y | ss | fall | 4.9 | 48.1 | 87.7 | 191.8 | -54.3 | yes |
+| ix_rdmux4_x1 | D2 to Y | ss | fall | 4.9 | 47.8 | 87.7 | 200.5 | -56.2 | yes |
 | ix_rdmux4_x1 | D3 to Y | tt | rise | 4.9 | 40.9 | 55.3 | 102.8 | -46.2 | yes |
-| ix_rdmux4_x1 | D3 to Y | tt | fall | 4.9 | 29.9 | 55.3 | 109.5 | -49.5 | yes |
+| ix_rdmux4_x1 | D3 to Y | tt | fall | 4.9 | 29.6 | 55.3 | 111.7 | -50.6 | yes |
 | ix_rdmux4_x1 | D3 to Y | ss | rise | 4.9 | 63.0 | 87.7 | 166.4 | -47.3 | yes |
-| ix_rdmux4_x1 | D3 to Y | ss | fall | 4.9 | 48.1 | 87.7 | 176.1 | -50.2 | yes |
-| ix_rdmux4_x1 | S0 to Y | tt | rise | 4.9 | 37.2 | 55.3 | 103.0 | -46.4 | yes |
-| ix_rdmux4_x1 | S0 to Y | tt | fall | 4.9 | 31.6 | 55.3 | 101.6 | -45.6 | yes |
-| ix_rdmux4_x1 | S0 to Y | ss | rise | 4.9 | 58.4 | 87.7 | 167.3 | -47.6 | yes |
-| ix_rdmux4_x1 | S0 to Y | ss | fall | 4.9 | 50.7 | 87.7 | 163.9 | -46.5 | yes |
+| ix_rdmux4_x1 | D3 to Y | ss | fall | 4.9 | 47.8 | 87.7 | 179.4 | -51.1 | yes |
+| ix_rdmux4_x1 | S0 to Y | tt | rise | 4.9 | 37.3 | 55.3 | 103.1 | -46.4 | yes |
+| ix_rdmux4_x1 | S0 to Y | tt | fall | 4.9 | 31.6 | 55.3 | 104.7 | -47.2 | yes |
+| ix_rdmux4_x1 | S0 to Y | ss | rise | 4.9 | 58.5 | 87.7 | 167.3 | -47.6 | yes |
+| ix_rdmux4_x1 | S0 to Y | ss | fall | 4.9 | 50.7 | 87.7 | 168.4 | -47.9 | yes |
 | ix_rdmux4_x1 | S1 to Y | tt | rise | 4.9 | 35.8 | 55.3 | 86.8 | -36.4 | yes |
 | ix_rdmux4_x1 | S1 to Y | tt | fall | 4.9 | 31.6 | 55.3 | 90.7 | -39.1 | yes |
 | ix_rdmux4_x1 | S1 to Y | ss | rise | 4.9 | 56.1 | 87.7 | 140.7 | -37.6 | yes |
 | ix_rdmux4_x1 | S1 to Y | ss | fall | 4.9 | 50.7 | 87.7 | 145.4 | -39.7 | yes |
 | ix_rdmux4_x1 | S2 to Y | tt | rise | 4.9 | 42.2 | 55.3 | 115.2 | -52.0 | yes |
-| ix_rdmux4_x1 | S2 to Y | tt | fall | 4.9 | 29.5 | 55.3 | 111.6 | -50.5 | yes |
+| ix_rdmux4_x1 | S2 to Y | tt | fall | 4.9 | 29.3 | 55.3 | 117.2 | -52.9 | yes |
 | ix_rdmux4_x1 | S2 to Y | ss | rise | 4.9 | 65.1 | 87.7 | 186.0 | -52.8 | yes |
-| ix_rdmux4_x1 | S2 to Y | ss | fall | 4.9 | 47.5 | 87.7 | 180.4 | -51.4 | yes |
+| ix_rdmux4_x1 | S2 to Y | ss | fall | 4.9 | 47.3 | 87.7 | 189.0 | -53.6 | yes |
 | ix_rdmux4_x1 | S3 to Y | tt | rise | 4.9 | 41.0 | 55.3 | 98.8 | -44.1 | yes |
-| ix_rdmux4_x1 | S3 to Y | tt | fall | 4.9 | 29.5 | 55.3 | 101.1 | -45.3 | yes |
+| ix_rdmux4_x1 | S3 to Y | tt | fall | 4.9 | 29.3 | 55.3 | 103.3 | -46.5 | yes |
 | ix_rdmux4_x1 | S3 to Y | ss | rise | 4.9 | 63.0 | 87.7 | 159.1 | -44.9 | yes |
-| ix_rdmux4_x1 | S3 to Y | ss | fall | 4.9 | 47.5 | 87.7 | 163.1 | -46.2 | yes |
+| ix_rdmux4_x1 | S3 to Y | ss | fall | 4.9 | 47.3 | 87.7 | 166.4 | -47.3 | yes |
 
 ## Misses
 
 48 of 48 rows miss by more than 15% and are marked in the last column.
-The largest miss is ix_rdmux4_x1 D2 to Y, ss, rise: predicted 87.7 ps, characterised 192.2 ps, miss -54.4%.
+The largest miss is ix_rdmux4_x1 D2 to Y, ss, fall: predicted 87.7 ps, characterised 200.5 ps, miss -56.2%.
