@@ -11,6 +11,8 @@ ix_lat_x1 is a latch bit with a three-state read. A transmission gate writes D o
 | VDD | supply | middle rail |
 | VSS | supply | outer rails |
 
+D has no input stage. It reaches q through the write transmission gate, so when WE opens, D's driver must supply the charge that moves q. charz drives D from an ideal source, and the Liberty's WE to Z arcs therefore assume a stiff D. With a weak driver on D, WE to Z is slower than the Liberty gives, and a kit sg13g2_buf_1 on D is already too weak for those arcs to hold, although the write itself completes.
+
 The schematic comes from specs/ix_lat_x1.toml through the topology crate, and `ixbank cdl ix_lat_x1` writes cdl/ix_lat_x1.cdl from it.
 
 ## Devices

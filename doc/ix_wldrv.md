@@ -1,6 +1,6 @@
 # ix_wldrv_x4 word-line driver
 
-ix_wldrv_x4 drives one word line of a register file in both polarities: WL = A&EN and WL_N = !(A&EN). A NAND2 forms the node nd, with EN on the device nearest nd, where R6 puts the input that is taken to arrive last. One inverter drives WL from nd. WL_N is taken one stage later, through a small inverter from nd to bn and an output inverter from bn. Each output has its own inverter and no inner node is a pin, so the load on WL_N does not move the WL arcs (design review DR1), and WL_N lags WL on both edges, so that a write closes with WWL falling while the write gate's PMOS is still on (second-round case C1). The target load is 54.3 fF on each output, eight WE pins of ix_lat_x1 and their routed wire, as the cell's spec explains.
+ix_wldrv_x4 drives one word line of a register file in both polarities: WL = A&EN and WL_N = !(A&EN). A NAND2 forms the node nd, with EN on the device nearest nd, where R6 puts the input that is taken to arrive last. One inverter drives WL from nd. WL_N is taken one stage later, through a small inverter from nd to bn and an output inverter from bn. Each output has its own inverter and no inner node is a pin, so the load on WL_N does not move the WL arcs (design review DR1). With equal loads on both outputs, WL_N lags WL on both edges, so that a write closes with WWL falling while the write gate's PMOS is still on (second-round case C1). The target load is 54.3 fF on each output, eight WE pins of ix_lat_x1 and their routed wire, as the cell's spec explains.
 
 | pin | direction | function |
 |---|---|---|
