@@ -101,11 +101,11 @@ def figures(cell_delays, liberty):
 
 
 def simulate(folder, header, netlist, vdd):
-    stack.check_kit()
-    cell = stack.parse_cell(netlist.read_text(), CELL, str(netlist)) if netlist.is_file() else None
-    if cell is None:
+    if not netlist.is_file():
         raise BenchError(f"netlist not found: {netlist}")
+    cell = stack.parse_cell(netlist.read_text(), CELL, str(netlist))
     stack.check_pins(cell, stack.RDMUX4.pins)
+    stack.check_kit()
     found = {}
     for pin in INPUTS:
         bench = cell_bench(pin)

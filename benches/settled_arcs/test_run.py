@@ -103,6 +103,22 @@ class Liberty(unittest.TestCase):
                 run.liberty_delays(Path(folder) / "lib" / "missing.lib")
 
 
+class Netlist(unittest.TestCase):
+    def test_a_missing_or_foreign_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            with self.assertRaises(BenchError):
+                run.simulate(folder, folder / "header.spice", folder / "missing.spice", 1.2)
+            other = folder / "other.spice"
+            other.write_text(".subckt ix_lat_x1 D WE RE Z VDD VSS\n.ends ix_lat_x1\n")
+            with self.assertRaises(BenchError):
+                run.simulate(folder, folder / "header.spice", other, 1.2)
+            pins = folder / "pins.spice"
+            pins.write_text(".subckt ix_rdmux4_x1 D0 D1 D2 S0 S1 S2 Y VDD VSS\n.ends ix_rdmux4_x1\n")
+            with self.assertRaises(BenchError):
+                run.simulate(folder, folder / "header.spice", pins, 1.2)
+
+
 class Bench(unittest.TestCase):
     def test_one_edge_from_the_side_state(self):
         bench = run.cell_bench("D2")
