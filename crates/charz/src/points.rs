@@ -916,7 +916,7 @@ mod tests {
         let initial: Vec<bool> = point.inputs.iter().map(|w| w.initial).collect();
         assert_eq!(initial, closed().inputs);
         assert_eq!(window.after.stored, Some(true));
-        assert!(point.inputs[1].edges[0].start() - LEAD < 1e-15);
+        assert!((point.inputs[1].edges[0].start() - LEAD).abs() < 1e-15);
     }
 
     fn stored_trace(at_start: f64, before_edge: f64) -> Trace {
