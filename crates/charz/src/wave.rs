@@ -348,4 +348,30 @@ mod tests {
         settled.go_to(&stimulus.initial.clone()).unwrap();
         assert_eq!(settled.now, 0.0);
     }
+
+    #[test]
+    fn a_settled_run_starts_in_its_state_and_refuses_an_invalid_one() {
+        let cell = latch();
+        // WE low holds either level; D=1 WE=0 RE=1 IQ=0 is a closed latch
+        let closed = crate::cell::State {
+            inputs: vec![true, false, true],
+            stored: Some(false),
+        };
+        let stimulus = Stimulus::settled(&cell, &closed).unwrap();
+        assert_eq!(stimulus.initial, closed);
+        assert_eq!(stimulus.now, 0.0);
+        assert!(stimulus.inputs.iter().all(|w| w.edges.is_empty()));
+        // WE high with the stored level against D cannot hold
+        let open = crate::cell::State {
+            inputs: vec![true, true, true],
+            stored: Some(false),
+        };
+        let error = Stimulus::settled(&cell, &open).unwrap_err();
+        assert!(error.0.contains("not a valid state"), "{error}");
+        let short = crate::cell::State {
+            inputs: vec![true, false],
+            stored: Some(false),
+        };
+        assert!(Stimulus::settled(&cell, &short).is_err());
+    }
 }
